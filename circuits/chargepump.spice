@@ -1,0 +1,110 @@
+* wacringadc chargepump: two steered pumps, IFF and the MIM integrator
+
+.subckt chargepump UP UPB BIT BITB IFP IFN EN NB PB VINT VREF VDDA VSS
+
+* pump references
+* The pumps run from local wide-device references instead of NB and PB
+* mirrors. NB sinks need 0.6 V and PB sources 0.35 V at ss_cold, which
+* leaves no room for VINT to swing 0.6 V around VREF.
+* NB unit, 10 uA into the PMOS reference
+XMBN pref NB bsrc VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 30k: NB unit degeneration
+XRBN bsrc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=29.6
+* 10k: 0.1 V at 10 uA, for matching
+XRPR prs VDDA VSS sky130_fd_pr__res_high_po w=0.35 l=10
+* W/L=5: low vdsat so sources reach VINT = 1.1 V at ss_cold
+XMPR pref pref prs VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* PMOS copy feeding the NMOS reference, so up and down share one current
+XRPC pcs VDDA VSS sky130_fd_pr__res_high_po w=0.35 l=10
+* matched to XMPR
+XMPC nref pref pcs VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* W/L=5: sinks work down to VINT = 0.5 V at ss_cold
+XMNR nref nref nrs VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 15k: 0.15 V at 10 uA
+XRNR nrs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=15
+
+* CP1 current sources
+* 1.22 x XMPR, trimmed up 1% for the NMOS copy's small excess
+XMU1 xp1 pref u1s VDDA sky130_fd_pr__pfet_01v8_lvt w=24.7 l=4 nf=1 ad=7.163 as=7.163 pd=49.98 ps=49.98
+* 10k / 1.22
+XRU1 u1s VDDA VSS sky130_fd_pr__res_high_po w=0.35 l=8.1
+* 1 x XMNR: 10 uA
+XMD1 xn1 nref d1s VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* matched to XRNR
+XRD1 d1s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=15
+
+* CP2 current sources
+* 1.2 x XMPR: 12 uA
+XMU2 xp2 pref u2s VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 10k / 1.2
+XRU2 u2s VDDA VSS sky130_fd_pr__res_high_po w=0.35 l=8.33
+* 1.2 x XMNR: 12 uA
+XMD2 xn2 nref d2s VSS sky130_fd_pr__nfet_01v8 w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 15k / 1.2
+XRD2 d2s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=12.5
+
+* CP1 steering
+* Small switches for little injection. When VINT is above the on switch's
+* gate drive the switch runs as a cascode, which only raises Rout.
+XSD1 VINT UP xn1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dummy side of XSD1
+XSE1 dumn UPB xn1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt: a pfet_01v8 switch would hold xp1 above 1.3 V at ss_cold
+XSU1 VINT UP xp1 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dummy side of XSU1
+XSV1 dump UPB xp1 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CP2 steering
+XSD2 VINT BIT xn2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dummy side of XSD2
+XSE2 dumn BITB xn2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt, as XSU1
+XSU2 VINT BIT xp2 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dummy side of XSU2
+XSV2 dump BITB xp2 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* dummy loads
+* The steered-off currents go into diodes that sit near VREF, so the switch
+* nodes move little when a pump changes side and no average current lands on
+* VREF, whose divider could not absorb it.
+* sinks' dummy, VDDA minus one lvt VSG
+XMDN dumn dumn VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* sources' dummy, one NMOS VGS
+XMDP dump dump VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* IFF
+* IFP arrives as a current, so it joins VINT through a short resistor
+XRIF IFP VINT VSS sky130_fd_pr__res_high_po w=1.41 l=2
+* IFN diode, L=8 for a high Rout at VINT
+XMFD IFN IFN fds VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 10k: 0.15 V at 15 uA
+XRFD fds VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10
+* 1:1 sink from VINT
+XMFO VINT IFN fos VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* matched to XRFD
+XRFO fos VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10
+
+* EN clamp
+* minimum inverter for the clamp's NMOS gate
+XMEN enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2x for a balanced edge
+XMEP enb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* transmission gate, a few kOhm so the pumps move VINT by under 50 mV
+XMCN VINT enb VREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt: still on at VREF = 0.8 V and ss_cold
+XMCP VINT EN VREF VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* VREF divider, VDDA/2
+* 45k each: 20 uA at 1.8 V
+XRRT VDDA VREF VSS sky130_fd_pr__res_high_po w=0.35 l=44.8
+* matched to XRRT
+XRRB VREF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=44.8
+* 2 pF decoupling, takes the clamp's and the quantizer's kicks
+XCRF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* integrator, 2 x 1 pF
+XCI1 VINT VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* second half
+XCI2 VINT VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+.ends chargepump

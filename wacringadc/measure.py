@@ -1,0 +1,269 @@
+"""Converter figures: density, VCO ratio, cycle slips, power, start-up and SNDR."""
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.signal.windows import blackmanharris
+
+from .waveform import MeasurementError, edges, load, phase, sample
+
+# DOUT is BIT retimed on the next clock edge
+LATENCY = 1
+
+
+@dataclass
+class Window:
+    """The judged clock periods: edges[k] to edges[k + 1], k = 0 .. periods - 1."""
+
+    edges: np.ndarray
+
+    @property
+    def periods(self):
+        return len(self.edges) - 1
+
+    @property
+    def start(self):
+        return self.edges[0]
+
+    @property
+    def stop(self):
+        return self.edges[-1]
+
+
+def judged_window(clock_edges, after, settle, periods):
+    """The `periods` clock periods that follow `settle` periods after time `after`."""
+    later = clock_edges[clock_edges > after]
+    first = settle
+    # the bits of the last period are read one period later
+    if len(later) < first + periods + 1 + LATENCY:
+        raise MeasurementError(
+            f"truncated: {len(later)} clock edges after enable, "
+            f"{first + periods + 1 + LATENCY} needed")
+    return Window(later[first:first + periods + 1]), later
+
+
+def bits(time, dout, window, all_edges, level):
+    """The modulus bit of each judged period, read from DOUT mid-period one period later."""
+    start = np.searchsorted(all_edges, window.start)
+    shifted = all_edges[start + LATENCY:start + LATENCY + window.periods + 1]
+    middles = 0.5 * (shifted[:-1] + shifted[1:])
+    return (sample(time, dout, middles) > level).astype(int)
+
+
+def density(bit_values):
+    return float(np.mean(bit_values))
+
+
+def vco_ratio(vco_edges, window):
+    """VCO rising edges over the window, interpolated at its ends, per clock period."""
+    return (phase(vco_edges, window.stop) - phase(vco_edges, window.start)) / window.periods
+
+
+def density_error(density_value, ratio):
+    return abs(density_value - (ratio - 2.0))
+
+
+def cycle_slips(window, divider_edges, vco_edges, bit_values):
+    """Clock periods without exactly one divider edge, plus divider cycles whose
+    VCO edge count is not 2 + the bit of the period they start in."""
+    slips = 0
+    for k in range(window.periods):
+        start, stop = window.edges[k], window.edges[k + 1]
+        inside = divider_edges[(divider_edges >= start) & (divider_edges < stop)]
+        if len(inside) != 1:
+            slips += 1
+            continue
+        later = divider_edges[divider_edges > inside[0]]
+        if len(later) == 0:
+            raise MeasurementError("truncated: no divider edge after the judged window")
+        count = np.count_nonzero((vco_edges > inside[0]) & (vco_edges <= later[0]))
+        if count != 2 + bit_values[k]:
+            slips += 1
+    return slips
+
+
+def power_mw(time, power_w, window):
+    """Mean of the supplies' power over the window, in mW."""
+    inside = (time >= window.start) & (time <= window.stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("too few samples in the judged window for power")
+    t = np.concatenate(([window.start], time[inside], [window.stop]))
+    p = np.concatenate(([sample(time, power_w, window.start)], power_w[inside],
+                        [sample(time, power_w, window.stop)]))
+    energy = np.sum(0.5 * (p[1:] + p[:-1]) * np.diff(t))
+    return 1e3 * energy / (window.stop - window.start)
+
+
+def startup_ns(time, enable, vco, vdd, tolerance=0.05):
+    """From EN rising through VDD/2 to the VCO edge after which every period is
+    within tolerance of the final one."""
+    enable_edges = edges(time, enable, vdd / 2)
+    if len(enable_edges) == 0:
+        raise MeasurementError("enable never rises")
+    t_enable = enable_edges[0]
+    vco_edges = edges(time, vco, vdd / 2)
+    vco_edges = vco_edges[vco_edges > t_enable]
+    if len(vco_edges) < 6:
+        raise MeasurementError(f"no steady oscillation: {len(vco_edges)} edges after enable")
+    periods = np.diff(vco_edges)
+    final = periods[-1]
+    if time[-1] - vco_edges[-1] > 3 * final:
+        raise MeasurementError("oscillation stopped before the end of the record")
+    outside = np.nonzero(np.abs(periods - final) > tolerance * final)[0]
+    settled = 0 if len(outside) == 0 else outside[-1] + 1
+    if len(periods) - settled < 4:
+        raise MeasurementError("the record ends before the oscillation settles")
+    return 1e9 * (vco_edges[settled] - t_enable)
+
+
+def sndr_db(bitstream, sample_rate, band=100e3, skip_bins=4, lobe_bins=4):
+    """SNDR of a +/-1 (or 0/1) bitstream over the band, Blackman-Harris window.
+
+    The tone is the largest bin in the band. Noise and distortion are summed
+    from skip_bins to the band edge, outside the tone's main lobe.
+    """
+    values = np.asarray(bitstream, dtype=float)
+    count = len(values)
+    if count < 1024:
+        raise MeasurementError(f"{count} samples are too few for a spectrum")
+    spectrum = np.abs(np.fft.rfft((values - values.mean()) * blackmanharris(count))) ** 2
+    band_bin = int(band * count / sample_rate)
+    if band_bin <= skip_bins + 2 * lobe_bins:
+        raise MeasurementError("band too narrow for this record length")
+    tone = skip_bins + int(np.argmax(spectrum[skip_bins:band_bin + 1]))
+    noise_bins = np.zeros(len(spectrum), dtype=bool)
+    noise_bins[skip_bins:band_bin + 1] = True
+    noise_bins[max(tone - lobe_bins, 0):tone + lobe_bins + 1] = False
+    signal = spectrum[max(tone - lobe_bins, 0):tone + lobe_bins + 1].sum()
+    noise = spectrum[noise_bins].sum()
+    if noise <= 0:
+        raise MeasurementError("no noise in band, the record can't be a converter output")
+    return float(10 * np.log10(signal / noise))
+
+
+# Vector names in the converter decks' wrdata files
+ENABLE, CLOCK, DOUT, VCO, DIVIDER = "v(en)", "v(clk)", "v(dout)", "v(ckv)", "div"
+SUPPLIES = ("i(vdda)", "i(vddd)")
+
+
+def converter(path, vdd, settle=50, periods=200, clock_hz=100e6, vin=None, centre_hz=None):
+    """Every converter figure of one run, from its waveform file."""
+    wave = load(path, [ENABLE, CLOCK, DOUT, VCO, DIVIDER, *SUPPLIES],
+                min_span=(settle + periods + 1 + LATENCY) / clock_hz)
+    time = wave["time"]
+    level = vdd / 2
+    enable_edges = edges(time, wave[ENABLE], level)
+    if len(enable_edges) == 0:
+        raise MeasurementError("enable never rises")
+    clock_edges = edges(time, wave[CLOCK], level)
+    window, all_edges = judged_window(clock_edges, enable_edges[0], settle, periods)
+    vco_edges = edges(time, wave[VCO], level)
+    divider_edges = edges(time, wave[DIVIDER], level)
+    bit_values = bits(time, wave[DOUT], window, all_edges, level)
+
+    figures = {"cycle_slips": cycle_slips(window, divider_edges, vco_edges, bit_values)}
+    ratio = vco_ratio(vco_edges, window)
+    figures["vco_ratio"] = ratio
+    if figures["cycle_slips"] == 0:
+        figures["density"] = density(bit_values)
+        figures["density_error"] = density_error(figures["density"], ratio)
+    supply_power = -vdd * sum(wave[name] for name in SUPPLIES)
+    figures["power_mw"] = power_mw(time, supply_power, window)
+    if vin is not None and centre_hz is not None and abs(vin) > 1e-3:
+        clock = window.periods / (window.stop - window.start)
+        gain = (ratio * clock - centre_hz) / vin
+        # a tenth of the nominal 250 MHz/V is no gain at all
+        if abs(gain) < 25e6:
+            raise MeasurementError(
+                f"the input does not move the VCO: {gain / 1e6:.1f} MHz/V at {1e3 * vin:.0f} mV")
+        figures["kv_mhz_per_v"] = gain / 1e6
+    return figures
+
+
+def _print(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    import argparse
+    import os
+    import sys
+    from pathlib import Path
+
+    parser = argparse.ArgumentParser(prog="python3 -m wacringadc.measure")
+    parser.add_argument("figure", choices=["adc_dc", "adc_sine", "startup"])
+    parser.add_argument("waveform")
+    parser.add_argument("--vdd", type=float, default=None, help="default: $SIGNOFF_VDD")
+    parser.add_argument("--vin", type=float, default=None, help="default: $SIGNOFF_VIN")
+    parser.add_argument("--search", help="file with the trim search's 'code' and 'centre_hz'")
+    args = parser.parse_args(argv)
+
+    # relative names are the run folder's when signoff runs the post script
+    def resolve(name):
+        path = Path(name)
+        run_folder = os.environ.get("SIGNOFF_DIR")
+        if not path.is_absolute() and not path.exists() and run_folder:
+            path = Path(run_folder) / path
+        return path
+
+    vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        parser.error("no supply voltage: give --vdd or set SIGNOFF_VDD")
+
+    try:
+        if args.figure == "startup":
+            wave = load(resolve(args.waveform), ["v(en)", "v(ckv)"])
+            _print("startup_ns", startup_ns(wave["time"], wave["v(en)"], wave["v(ckv)"], vdd))
+            return 0
+
+        vin = args.vin
+        if vin is None and "SIGNOFF_VIN" in os.environ:
+            vin = float(os.environ["SIGNOFF_VIN"])
+        centre = None
+        if args.search:
+            search = read_search(resolve(args.search))
+            centre = search["centre_hz"]
+            _print("code", search["code"])
+            _print("centre_mhz", centre / 1e6)
+        figures = converter(resolve(args.waveform), vdd, vin=vin, centre_hz=centre)
+    except MeasurementError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+
+    _print("cycle_slips", figures["cycle_slips"])
+    _print("vco_ratio", figures["vco_ratio"])
+    if "kv_mhz_per_v" in figures:
+        _print("kv_mhz_per_v", figures["kv_mhz_per_v"])
+    _print("power_mw", figures["power_mw"])
+    if "density" in figures:
+        _print("density", figures["density"])
+        _print("density_error", figures["density_error"])
+    elif args.figure == "adc_dc":
+        print(f"measurement failed: the window holds {figures['cycle_slips']} cycle slips, "
+              "so it has no density", file=sys.stderr)
+        return 1
+    return 0
+
+
+def read_search(path):
+    """The 'name = value' lines that a deck's trim search leaves."""
+    from pathlib import Path
+
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no trim search result")
+    found = {}
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition("=")
+        if _ and name.strip() in ("code", "centre_hz"):
+            try:
+                found[name.strip()] = float(value)
+            except ValueError:
+                raise MeasurementError(f"{path}: unparsed line '{line}'") from None
+    if set(found) != {"code", "centre_hz"}:
+        raise MeasurementError(f"{path}: code or centre_hz missing")
+    return found
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
