@@ -43,11 +43,12 @@ Vtrim4 trim4 0 {{vdd*(floor(code/16)-2*floor(code/32))}}
 
 Xdut iv trim0 trim1 trim2 trim3 trim4 en ckv nb vdda vddd 0 vco
 
-* CKV load, the gate area of the divider's CKV pin
-XLN1 load1 ckv 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLP1 load1 ckv vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLN2 load2 ckv 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLP2 load2 ckv vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* CKV load: the divider, converting at density 0 with its own clock
+Vclk clksource 0 pulse(0 {{vdd}} 1n 100p 100p 4.9n 10n)
+Rclk clksource clk 50
+Vbit bit 0 0
+Vbitb bitb 0 {{vdd}}
+Xdivider ckv bit bitb clk en up upb clki vddd 0 divider
 
 .save v(ckv) v(half)
 
