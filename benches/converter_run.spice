@@ -3,6 +3,10 @@
 .control
 alterparam run = 1
 reset
+* a run that warms up after its trim search sets converter_temp
+if $?converter_temp
+  option temp = $converter_temp
+end
 tran 50p 2.54u
 let div = v(xadc.xdivider.div)
 set wr_singlescale

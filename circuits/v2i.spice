@@ -48,38 +48,39 @@ XRT2 ts2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=4.85
 XMIP dp VINP sp VSS sky130_fd_pr__nfet_01v8 w=320 l=2 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
 * matched to XMIP
 XMIN dn VINN sn VSS sky130_fd_pr__nfet_01v8 w=320 l=2 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
-* 6.4k Rdeg: with 2/gm, Reff is 10k at tt
-XRDG sp sn VSS sky130_fd_pr__res_high_po w=1.41 l=27.6
+* 1.7k Rdeg: body effect and 2/gm bring Reff to about 4.3k at tt
+XRDG sp sn VSS sky130_fd_pr__res_high_po w=1.41 l=7.3
 
 * fold, VINP side
-* 2.4k: 0.12 V at 50 uA, kept low so the pair's drain stays above its source
-XRFP fsp VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=10.3
-* W=400 L=8: VSG about 0.85 V at ss_cold
-XMFP dp dp fsp VDDA sky130_fd_pr__pfet_01v8_lvt w=400 l=8 nf=1 ad=116 as=116 pd=800.58 ps=800.58
+* 0.8k: 77 mV at the 96 uA of a +200 mV input, all that IOP's headroom allows
+XRFP fsp VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=3.3
+* W=400 L=4: low VSDSAT at 96 uA, so IOP stays saturated with IV at 1.31 V
+XMFP dp dp fsp VDDA sky130_fd_pr__pfet_01v8_lvt w=400 l=4 nf=1 ad=116 as=116 pd=800.58 ps=800.58
 
 * IOP output, 1:1
 * matched to XRFP
-XROP osp VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=10.3
+XROP osp VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=3.3
 * matched to XMFP
-XMOP IOP dp osp VDDA sky130_fd_pr__pfet_01v8_lvt w=400 l=8 nf=1 ad=116 as=116 pd=800.58 ps=800.58
+XMOP IOP dp osp VDDA sky130_fd_pr__pfet_01v8_lvt w=400 l=4 nf=1 ad=116 as=116 pd=800.58 ps=800.58
 
-* IFP copy, 0.3 of the branch
-* About 8.7k, a little above 2.4k / 0.3. The short fold resistors carry
-* relatively more end resistance, and this length gives IFF = 0.6 dI.
-XRCP csp VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=37.5
-* 0.3 x XMFP
-XMCP IFP dp csp VDDA sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* IFP copy, 0.128 of the branch
+* IFF must be 2 I2 KV / fCLK per volt, which with KV = 250 MHz/V from
+* 232 uA/V of IOP is 0.255 dI, so each copy carries 0.128 of its branch.
+* The length is set by simulation because the fold resistor's ends weigh more.
+XRCP csp VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=34.2
+* 0.128 x XMFP
+XMCP IFP dp csp VDDA sky130_fd_pr__pfet_01v8_lvt w=51.2 l=4 nf=1 ad=14.85 as=14.85 pd=102.98 ps=102.98
 
 * fold, VINN side
 * matched to XRFP
-XRFN fsn VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=10.3
+XRFN fsn VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=3.3
 * matched to XMFP, keeps both pair drains at one level
-XMFN dn dn fsn VDDA sky130_fd_pr__pfet_01v8_lvt w=400 l=8 nf=1 ad=116 as=116 pd=800.58 ps=800.58
+XMFN dn dn fsn VDDA sky130_fd_pr__pfet_01v8_lvt w=400 l=4 nf=1 ad=116 as=116 pd=800.58 ps=800.58
 
-* IFN copy, 0.3 of the branch
+* IFN copy, 0.128 of the branch
 * matched to XRCP
-XRCN csn VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=37.5
-* 0.3 x XMFN
-XMCN IFN dn csn VDDA sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XRCN csn VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=34.2
+* 0.128 x XMFN
+XMCN IFN dn csn VDDA sky130_fd_pr__pfet_01v8_lvt w=51.2 l=4 nf=1 ad=14.85 as=14.85 pd=102.98 ps=102.98
 
 .ends v2i

@@ -9,11 +9,11 @@ XRM sm VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2.05 $ 3 kOhm, 0.3 V at 100 uA
 * base current, 50 uA into IV
 XMBN bd NB sbn VSS sky130_fd_pr__nfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ NB unit times 2.5 sinks 25 uA
 XRBN sbn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=11.09 $ 12 kOhm, the 30 kOhm master resistor over 2.5
-XMBD bd bd sbd VDDA sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide lvt diode leaves the NB sink 0.6 V at ss_cold
+XMBD bd bd sbd VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ W=200 for a low VSDSAT, so the copies stay saturated with IV at 1.32 V (ss_cold, +200 mV)
 XRBD VDDA sbd VSS sky130_fd_pr__res_high_po w=0.35 l=3.05 $ 4 kOhm, only 0.1 V because IV sits 0.5 V below VDDA
-XMBO1 IV bd sbo1 VDDA sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ copy of the diode, 25 uA
+XMBO1 IV bd sbo1 VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ copy of the diode, 25 uA
 XRBO1 VDDA sbo1 VSS sky130_fd_pr__res_high_po w=0.35 l=3.05 $ matches the diode's degeneration
-XMBO2 IV bd sbo2 VDDA sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ copy of the diode, 25 uA
+XMBO2 IV bd sbo2 VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ copy of the diode, 25 uA
 XRBO2 VDDA sbo2 VSS sky130_fd_pr__res_high_po w=0.35 l=3.05 $ matches the diode's degeneration
 
 * enable inverter
