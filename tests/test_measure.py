@@ -53,9 +53,9 @@ def test_known_density_other_level(records):
 def test_gain_from_centre(records):
     # 0.625 at +50 mV against a 2.5 centre: (0.125 x 100 MHz) / 50 mV
     result = measure.converter(records["known_density_high"], 1.8, vin=0.05, centre_hz=250e6)
-    assert result["kv_mhz_per_v"] == pytest.approx(250, rel=0.02)
+    assert result["kv_from_centre_mhz_per_v"] == pytest.approx(250, rel=0.02)
     result = measure.converter(records["known_density"], 1.8, vin=-0.05, centre_hz=250e6)
-    assert result["kv_mhz_per_v"] == pytest.approx(250, rel=0.02)
+    assert result["kv_from_centre_mhz_per_v"] == pytest.approx(250, rel=0.02)
 
 
 def test_inserted_slip_is_counted(records):

@@ -176,7 +176,7 @@ def converter(path, vdd, settle=50, periods=200, clock_hz=100e6, vin=None, centr
         if abs(gain) < 25e6:
             raise MeasurementError(
                 f"the input does not move the VCO: {gain / 1e6:.1f} MHz/V at {1e3 * vin:.0f} mV")
-        figures["kv_mhz_per_v"] = gain / 1e6
+        figures["kv_from_centre_mhz_per_v"] = gain / 1e6
     return figures
 
 
@@ -232,8 +232,8 @@ def main(argv=None):
 
     _print("cycle_slips", figures["cycle_slips"])
     _print("vco_ratio", figures["vco_ratio"])
-    if "kv_mhz_per_v" in figures:
-        _print("kv_mhz_per_v", figures["kv_mhz_per_v"])
+    if "kv_from_centre_mhz_per_v" in figures:
+        _print("kv_from_centre_mhz_per_v", figures["kv_from_centre_mhz_per_v"])
     _print("power_mw", figures["power_mw"])
     if "density" in figures:
         _print("density", figures["density"])
