@@ -39,12 +39,9 @@ set wr_singlescale
 set wr_vecnames
 wrdata vco_start.dat v(en) v(ckv)
 
-* settled frequency and supply current, for the datasheet
-let level = v(half)[0]
-meas tran final_period trig v(ckv) val=$&level rise=10 targ v(ckv) val=$&level rise=14
-let frequency_mhz = 4e-6 / final_period
+* supply current, for the datasheet
 let supply_ua = -1e6 * mean(i(vdda)) - 1e6 * mean(i(vddd))
-print frequency_mhz supply_ua
+print supply_ua
 rusage time
 .endc
 

@@ -7,6 +7,7 @@ import pytest
 
 import synth
 from wacringadc import measure
+from wacringadc.waveform import load
 from wacringadc.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -124,14 +125,27 @@ def test_startup(name, tmp_path):
     assert figures(run.stdout)["startup_ns"] == pytest.approx(case["expect_ns"], abs=0.05)
 
 
-def test_startup_without_oscillation_fails(tmp_path):
+def test_startup_without_oscillation_gives_record_bound(tmp_path):
     time = np.arange(0, 60e-9, 10e-12)
     path = tmp_path / "dead.dat"
     synth.write(path, time, {"v(en)": synth.square(time, [5e-9], 1.8),
                              "v(ckv)": np.full_like(time, 0.9)})
-    with pytest.raises(MeasurementError):
-        wave = measure.load(path, ["v(en)", "v(ckv)"])
-        measure.startup_ns(wave["time"], wave["v(en)"], wave["v(ckv)"], 1.8)
+    wave = load(path, ["v(en)", "v(ckv)"])
+    value, settled = measure.startup_ns(wave["time"], wave["v(en)"], wave["v(ckv)"], 1.8)
+    assert not settled
+    # EN crosses at 5.00 ns, the record ends at 59.99 ns
+    assert value == pytest.approx(54.99, abs=0.02)
+    run = run_cli("startup", str(path), "--vdd", "1.8")
+    assert "lower bound" in run.stderr
+    assert figures(run.stdout)["startup_ns"] == pytest.approx(54.99, abs=0.02)
+
+
+def test_startup_without_enable_fails(tmp_path):
+    time = np.arange(0, 60e-9, 10e-12)
+    path = tmp_path / "no_enable.dat"
+    synth.write(path, time, {"v(en)": np.zeros_like(time),
+                             "v(ckv)": synth.square(time, np.arange(1e-9, 59e-9, 2e-9), 1.8)})
+    assert run_cli("startup", str(path), "--vdd", "1.8").returncode != 0
 
 
 def test_sndr_tone_with_noise():

@@ -96,24 +96,31 @@ def power_mw(time, power_w, window):
 
 def startup_ns(time, enable, vco, vdd, tolerance=0.05):
     """From EN rising through VDD/2 to the VCO edge after which every period is
-    within tolerance of the final one."""
+    within tolerance of the final one.
+
+    Returns (nanoseconds, settled). A ring that has not settled, or not run,
+    by the end of the record gives the time from EN to the record's end, a
+    lower bound, with settled False.
+    """
     enable_edges = edges(time, enable, vdd / 2)
     if len(enable_edges) == 0:
         raise MeasurementError("enable never rises")
     t_enable = enable_edges[0]
+    bound = 1e9 * (time[-1] - t_enable)
     vco_edges = edges(time, vco, vdd / 2)
     vco_edges = vco_edges[vco_edges > t_enable]
     if len(vco_edges) < 6:
-        raise MeasurementError(f"no steady oscillation: {len(vco_edges)} edges after enable")
+        return bound, False
     periods = np.diff(vco_edges)
     final = periods[-1]
     if time[-1] - vco_edges[-1] > 3 * final:
-        raise MeasurementError("oscillation stopped before the end of the record")
+        return bound, False
     outside = np.nonzero(np.abs(periods - final) > tolerance * final)[0]
     settled = 0 if len(outside) == 0 else outside[-1] + 1
+    # four steady periods at least before the record ends
     if len(periods) - settled < 4:
-        raise MeasurementError("the record ends before the oscillation settles")
-    return 1e9 * (vco_edges[settled] - t_enable)
+        return bound, False
+    return 1e9 * (vco_edges[settled] - t_enable), True
 
 
 def sndr_db(bitstream, sample_rate, band=100e3, skip_bins=4, lobe_bins=4):
@@ -213,7 +220,14 @@ def main(argv=None):
     try:
         if args.figure == "startup":
             wave = load(resolve(args.waveform), ["v(en)", "v(ckv)"])
-            _print("startup_ns", startup_ns(wave["time"], wave["v(en)"], wave["v(ckv)"], vdd))
+            value, settled = startup_ns(wave["time"], wave["v(en)"], wave["v(ckv)"], vdd)
+            if not settled:
+                print("the ring has not settled by the end of the record, "
+                      "so startup_ns is only a lower bound", file=sys.stderr)
+            _print("startup_ns", value)
+            vco_edges = edges(wave["time"], wave["v(ckv)"], vdd / 2)
+            if settled:
+                _print("final_mhz", 1e-6 / (vco_edges[-1] - vco_edges[-2]))
             return 0
 
         vin = args.vin
