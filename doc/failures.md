@@ -51,7 +51,7 @@ With the VCO's 50 uA base current added to IOP in a W=80 L=8 diode over 3k, the 
 
 ### Transconductance against the real VCO
 
-The VCO's frequency goes about as I^0.45, so 100 uA/V gave KV near 107 MHz/V. A first cut with Rdeg at 2k gave 214 uA/V at tt (v2i_dc), not the 230 uA/V we aimed for, because the body effect scales Rdeg by roughly 1.3 in Reff. Rdeg is now 1.7k (w=1.41 l=7.3), which gives 232 uA/V at tt and 233 uA/V at ss_cold, and kv reads 247 MHz/V at tt.
+The VCO's frequency goes about as I^0.45, so 100 uA/V gave KV near 107 MHz/V. A first cut with Rdeg at 2k gave 214 uA/V at tt (v2i_dc), not the 230 uA/V we aimed for, because the body effect scales Rdeg by roughly 1.3 in Reff. Rdeg is now 1.7k (w=1.41 l=7.3), which gives 232 uA/V at tt and 233 uA/V at ss_cold, and a VCO gain deck of bias, V-to-I and VCO read 247 MHz/V at tt. That deck has since given way to adc_gain, which reads the same gain through the whole converter (245 MHz/V at tt).
 
 ### Fold headroom at the larger swing
 
@@ -64,10 +64,6 @@ Each step in the fold resistor needs the IFF copy resistors tuned again, because
 ### Device loops in the control section
 
 A `foreach` over device names did not expand `$device` inside `@m...[vds]` vectors in `let`, and a quoted list is taken as one word. The headroom lines in v2i_dc are now written out one device at a time.
-
-### KV run too short at ss_cold
-
-At ss_cold with code 31 the ring runs slowly enough that eight rising CKV edges did not fit between 20 ns and 60 ns, so the measure failed. The kv transients now run to 80 ns.
 
 ### Base-current outputs at ss_cold
 
