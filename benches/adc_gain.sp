@@ -30,6 +30,7 @@ let high = $frequencies[3]
 let kv_mhz_per_v = (high - low) / 0.1 / 1e6
 let kv_asym_pct = 100 * ((high - centre) - (centre - low)) / ((high - low) / 2)
 print kv_mhz_per_v kv_asym_pct
+rusage totcputime
 .endc
 
 .end

@@ -18,7 +18,7 @@ The plan was reviewed before circuit work (D0 to D8), and a second review of the
      - blocks a row
      - IFF, the input fed forward into the second integrator. Its gain is set from the measured KV (0.255 of the V-to-I's swing), because the VCO is not linear in current.
      - adc_sine at every corner, no_slip_mismatch
-     - Run at tt: 0 slips, and 0 in each of 4 mismatch samples. Fails at ss_cold and ff_hot, where the VCO cannot be trimmed to 250 MHz (pending).
+     - Run at tt: 0 slips, with the lag reaching 9.93 ns. Mismatch sample 4 slips twice at the upper edge, because the tuning curve's curvature moves the lock point (pending). Fails at ss_cold and ff_hot, where the VCO cannot be trimmed to 250 MHz (pending).
    * - D1
      - A pfet_01v8 fold diode leaves the V-to-I's drain below its source at ss_cold.
      - blocks a row

@@ -36,7 +36,7 @@ All figures are from schematic simulations with the kit's models. Pending rows a
 | density_tt | density error 0.0022 / 0.0026 at -50 / +50 mV | tt | schematic | adc_dc | met |
 | density | as above at tt | every corner | schematic | adc_dc | pending: ss_cold, ff_hot |
 | no_slip | 0 slips | every corner | schematic | adc_sine | met at tt, pending at ss_cold, ff_hot |
-| no_slip_mismatch | 0 slips in 4 samples | tt | schematic | adc_sine | met |
+| no_slip_mismatch | 0, 0, 0, 2 slips in 4 samples | tt | schematic | adc_sine | pending: sample 4 slips at the upper window edge |
 | power | 1.65 mW | tt | schematic | adc_sine | met |
 | centre_trimmed | -0.07% at code 21 | every corner | schematic, layout not drawn | trim | met at tt, pending at ss_cold, ff_hot |
 | centre_trimmed_mismatch | -0.51% to +0.30% | tt | schematic, layout not drawn | trim | met |

@@ -39,7 +39,7 @@ tt is tt devices, nominal resistors and capacitors, 1.8 V and 27 C.
 | density error at -50 / +50 mV | 0.0022 / 0.0026 | 0.02 | adc_dc |
 | density at -50 / +50 mV | 0.355 / 0.605 | | adc_dc |
 | cycle slips, 100 mV sine at 1 MHz | 0 | 0 | adc_sine |
-| cycle slips, 4 mismatch samples | 0, 0, 0, 0 | 0 | adc_sine |
+| cycle slips, 4 mismatch samples | 0, 0, 0, 2 | 0 | adc_sine |
 | cycle slips, code found at 27 C, converting at 47 C | 0 | 0 | adc_drift |
 | power while converting the sine | 1.65 mW | 2.7 mW | adc_sine |
 | converter gain over +/-50 mV | 245 MHz/V | 225 to 275 | adc_gain |
@@ -53,7 +53,7 @@ tt is tt devices, nominal resistors and capacitors, 1.8 V and 27 C.
 | integrator DC gain | 431 | 50 | cp_dc |
 | quantizer decision time, 1 mV | 0.34 ns | 0.5 ns | quantizer_tb |
 
-The phase lag of the divider edge behind the clock edge stays between about 1.7 and 9.5 ns with the 100 mV sine (converter_lag.png), inside the 0.6 to 10 ns window but with only about 0.5 ns spare at the upper edge.
+The phase lag of the divider edge behind the clock edge stays between about 1.2 and 9.93 ns with the 100 mV sine (converter_lag.png, from adc_sine at tt in the sign-off run), inside the 0.6 to 10 ns window in the nominal run but with almost nothing spare at the upper edge, and one of four mismatch samples slips at the upper edge. The tuning curve's curvature lowers the VCO's mean frequency under the sine and so moves the lock point up by about 1 ns (doc/failures.md).
 
 ![Divider lag with the 100 mV sine](converter_lag.png)
 

@@ -16,6 +16,10 @@ adc_sine at tt slipped four times, and the divider lag swung over 1 to 9.8 ns of
 
 The first converter runs read kv_mhz_per_v of 107 and 98 at +50 and -50 mV (adc_dc, tt). The V-to-I had been sized for 100 uA/V on the plan's assumption of a linear VCO. See the V-to-I notes.
 
+### Lock point moved by the tuning curve (open)
+
+In the first full sign-off run, mismatch sample 4 of adc_sine at tt slipped twice at the window's upper edge, and the nominal run reached a lag of 9.93 ns. An earlier `signoff sim` of the same bench, before the VCO's base-current devices were widened, had shown no slip in its four samples. The VCO's half-slopes over +/-50 mV differ by 40% (adc_gain), so under the 100 mV sine its mean frequency falls by about 10 MHz. That is a DC term which the feed-forward does not carry, and stepping the loop equation with the measured curve puts the mean lag about 1 ns above the 5.5 ns that CP1's 22% ratio sets (5.9 to 6.0 ns in the transistor runs). Stepping the loop with other pump currents or feed-forward gains did not narrow the 8.4 ns span, so the fix lies in the VCO's linearity, not in the pumps.
+
 ### VCO centre spread against the trim range (open)
 
 At code 16 the ring runs at 140 MHz at ss_cold and 432 MHz at ff_hot against 238 MHz at tt, while the DAC moves the frequency only about 20% each way, so trim reads -31% at ss_cold (code 31) and +38% at ff_hot (code 0). With replica-biased symmetric loads the frequency goes about as the square root of the tail current, and the swing follows the load's overdrive and threshold over the corners. The converter cannot lock at those corners, because the VCO ratio leaves the 2 to 3 range of the divider.
