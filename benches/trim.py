@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim search on the VCO alone: successive approximation from code 16, then the nearest neighbour."""
+"""Trim search on the VCO alone, with the converter decks' own search."""
 
 import os
 import re
@@ -9,9 +9,12 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from wacringadc.measure import read_search  # noqa: E402
+from wacringadc.waveform import MeasurementError  # noqa: E402
+
 TARGET_HZ = 250e6
-TRIAL_NS = 37
-SETTLE_NS = 14
+SEARCH = Path(__file__).resolve().parent / "trim_search.spice"
 
 DECK = """vco trim search
 .include {header}
@@ -52,50 +55,7 @@ Xdivider ckv bit bitb clk en up upb clki vddd 0 divider
 
 .save v(ckv) v(half)
 
-.control
-set num_threads=1
-
-* Vectors die with their plot at every reset, so the search state is kept in
-* shell variables and only the arithmetic goes through vectors.
-* successive approximation from code 16
-set setting = 0
-set bit = 16
-while $bit >= 1
-  let sum = $setting + $bit
-  set trial = "$&sum"
-  alterparam code = $trial
-  reset
-  tran 50p {trial_ns}n
-  let level = v(half)[0]
-  meas tran span trig v(ckv) val=$&level rise=1 td={settle_ns}n targ v(ckv) val=$&level rise=3 td={settle_ns}n
-  let frequency = 2 / span
-  echo "trial $trial $&frequency"
-  if frequency < {target}
-    set setting = $trial
-  end
-  let half_bit = floor($bit / 2)
-  set bit = "$&half_bit"
-end
-
-* the result and its neighbours
-let first = max(0, $setting - 1)
-let last = min(31, $setting + 1)
-set neighbour = "$&first"
-set last = "$&last"
-while $neighbour <= $last
-  alterparam code = $neighbour
-  reset
-  tran 50p {trial_ns}n
-  let level = v(half)[0]
-  meas tran span trig v(ckv) val=$&level rise=1 td={settle_ns}n targ v(ckv) val=$&level rise=3 td={settle_ns}n
-  let frequency = 2 / span
-  echo "final $neighbour $&frequency"
-  let next = $neighbour + 1
-  set neighbour = "$&next"
-end
-echo "result $setting"
-rusage time
-.endc
+.include {search}
 
 .end
 """
@@ -115,8 +75,7 @@ def main():
         fail(f"{missing} is not set")
 
     deck = run_dir / "trim.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, target=TARGET_HZ,
-                                trial_ns=TRIAL_NS, settle_ns=SETTLE_NS))
+    deck.write_text(DECK.format(header=header, netlist=netlist, search=SEARCH))
     (run_dir / ".spiceinit").write_text("set num_threads=1\n")
 
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir,
@@ -132,29 +91,30 @@ def main():
             fail(f"ngspice reported: {line.strip()}")
 
     number = r"([-+0-9.eE]+)"
-    trials = re.findall(rf"^trial {number} {number}", log, re.MULTILINE)
-    finals = re.findall(rf"^final {number} {number}", log, re.MULTILINE)
-    searched = re.search(rf"^result {number}", log, re.MULTILINE)
-    if len(trials) != 5 or not finals or searched is None:
-        fail(f"incomplete search: {len(trials)} trials, {len(finals)} final codes, see trim.log")
+    trials = re.findall(rf"^search: code {number} f {number}", log, re.MULTILINE)
+    if len(trials) < 6:
+        fail(f"incomplete search: {len(trials)} trials, see trim.log")
+    measured = {round(float(code)): float(value) for code, value in trials}
+    if not all(np.isfinite(value) and value > 0 for value in measured.values()):
+        fail("a trial frequency is not a positive number")
 
-    codes = np.array([round(float(code)) for code, _ in finals])
-    frequencies = np.array([float(value) for _, value in finals])
-    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
-        fail("a final frequency is not a positive number")
+    try:
+        found = read_search(run_dir / "search.txt")
+    except MeasurementError as error:
+        fail(str(error))
+    code = round(found["code"])
+    centre = found["centre_hz"]
 
-    chosen = int(np.argmin(np.abs(frequencies - TARGET_HZ)))
-    if len(codes) < 2:
-        fail("only one code measured, no step")
-    step = (frequencies[-1] - frequencies[0]) / (codes[-1] - codes[0])
-
-    for code, value in trials:
-        print(f"# trial code {round(float(code))}: {float(value) / 1e6:.2f} MHz")
-    for code, value in zip(codes, frequencies):
-        print(f"# final code {code}: {value / 1e6:.2f} MHz")
-    print(f"centre_error_pct = {100 * (frequencies[chosen] - TARGET_HZ) / TARGET_HZ:.3f}")
-    print(f"code = {codes[chosen]}")
-    print(f"step_pct = {100 * step / frequencies[chosen]:.3f}")
+    for trial_code, value in sorted(measured.items()):
+        print(f"# code {trial_code}: {value / 1e6:.2f} MHz")
+    print(f"centre_error_pct = {100 * (centre - TARGET_HZ) / TARGET_HZ:.3f}")
+    print(f"code = {code}")
+    neighbour = code + 1 if code + 1 in measured else code - 1
+    if neighbour in measured:
+        step = abs(measured[neighbour] - centre) / centre
+        print(f"step_pct = {100 * step:.3f}")
+    else:
+        print("trim: no neighbouring code was measured, so no step", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -48,7 +48,7 @@ The plan was reviewed before circuit work (D0 to D8), and a second review of the
      - blocks a row
      - Count both CKV edges, and centre the untrimmed tt ring near 235 MHz so that every corner trims to code 12 or more.
      - trim (prints the code and the local step); cal_bench case
-     - trim at tt: code 21, step 1.0%, error -0.07%. At ff_hot the ring trims to code 0 with +38% error, a worse form of this case (pending under centre_trimmed).
+     - trim at tt: code 21, step 1.0%, error +0.03%. At ff_hot the ring trims to code 0 with +38% error, a worse form of this case (pending under centre_trimmed).
    * - D6
      - A 9-bit Gray counter at 500 MHz misses timing in the slow library.
      - blocks a row

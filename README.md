@@ -38,8 +38,8 @@ All figures are from schematic simulations with the kit's models. Pending rows a
 | no_slip | 0 slips | every corner | schematic | adc_sine | met at tt, pending at ss_cold, ff_hot |
 | no_slip_mismatch | 0, 0, 0, 2 slips in 4 samples | tt | schematic | adc_sine | pending: sample 4 slips at the upper window edge |
 | power | 1.65 mW | tt | schematic | adc_sine | met |
-| centre_trimmed | -0.07% at code 21 | every corner | schematic, layout not drawn | trim | met at tt, pending at ss_cold, ff_hot |
-| centre_trimmed_mismatch | -0.51% to +0.30% | tt | schematic, layout not drawn | trim | met |
+| centre_trimmed | +0.03% at code 21 | every corner | schematic, layout not drawn | trim | met at tt, pending at ss_cold, ff_hot |
+| centre_trimmed_mismatch | -0.41% to +0.39% | tt | schematic, layout not drawn | trim | met |
 | startup | 6.1 ns | every corner | schematic, layout not drawn | vco_start | met |
 | sndr, sndr_stretch | | every corner | model | | pending: model not built |
 | agreement | | every corner | model and schematic | | pending: model not built |

@@ -44,8 +44,8 @@ tt is tt devices, nominal resistors and capacitors, 1.8 V and 27 C.
 | power while converting the sine | 1.65 mW | 2.7 mW | adc_sine |
 | converter gain over +/-50 mV | 245 MHz/V | 225 to 275 | adc_gain |
 | half-slope asymmetry of the gain | -40% | | adc_gain |
-| trimmed centre error, code | -0.07%, 21 | +/-2% | trim |
-| trimmed centre error, 8 mismatch samples | -0.51% to +0.30% | +/-2% | trim |
+| trimmed centre error, code | +0.03%, 21 | +/-2% | trim |
+| trimmed centre error, 8 mismatch samples | -0.41% to +0.39% | +/-2% | trim |
 | VCO start-up from EN | 6.1 ns | 20 ns | vco_start |
 | least VDS - VDSAT of the input path | 182 mV | 50 mV | v2i_dc |
 | input-referred path noise, 1.5 to 100 kHz | 18.4 uV rms, -71.7 dBc at 100 mV | | noise_path |

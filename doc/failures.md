@@ -93,7 +93,7 @@ With EN high from the start, the trim deck started the ring from an .ic on one s
 
 ### Search state lost on reset
 
-In ngspice, vectors made with `let` belong to the current plot, and every `reset` plus `tran` opens a new one. The successive-approximation state therefore fell back to stale values. The search now keeps its state in shell variables (`set`) and uses vectors only for arithmetic within one trial.
+In ngspice, vectors made with `let` after a `tran` belong to that run's plot, and the first trim search fell back to stale values when a later trial opened a new plot. The trim bench and the converter decks now share one search, benches/trim_search.spice, which destroys each trial's plot once it has read the frequency and keeps its state in vectors made before the first trial. Its logged code sequences follow the expected successive approximation (trim and adc_dc, tt).
 
 ### Trim netlist lacked the bias cell
 
