@@ -66,7 +66,7 @@ The plan was reviewed before circuit work (D0 to D8), and a second review of the
      - erodes margin
      - Measure one converter run first and make the deck leaner if it takes over 6 minutes.
      - CPU time of each bench, recorded in the datasheet
-     - Run: one adc_dc run takes about 3 CPU minutes at tt, search included.
+     - Run: in the sign-off run of a clean clone each converter run took 158 to 176 s on one thread, search included, and the whole run 7 min 54 s on eight cores (doc/datasheet.md).
    * - R1
      - A code found at start-up stops being valid as the die warms, and the loop slips.
      - blocks a row

@@ -65,4 +65,15 @@ At ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) the converter does 
 
 ## Simulation time
 
-One converter run, trim search included, takes about 3 CPU minutes at tt (adc_dc 185 s, adc_sine about 180 s, adc_drift 198 s, each from `signoff sim` with one ngspice thread). adc_gain takes 38 s. The block benches take seconds each, and divider_tb about a minute.
+The times below are the wall times of each run in the sign-off run of a clean clone (`signoff run signoff/wacringadc.toml` from .ci/run, eight single-threaded ngspice runs at a time on eight cores), read from the start and end of each run's files. They stand for CPU time, since each run has one thread.
+
+| bench | runs | seconds a run |
+|---|---|---|
+| adc_dc | 6 | 158 to 176 |
+| adc_sine | 7 | 160 to 175 |
+| adc_drift | 1 | 170 |
+| adc_gain | 3 | 29 to 33 |
+| vco_start | 3 | 3 |
+| v2i_dc, noise_path | 4 | 1 or less |
+
+The whole sign-off run took 7 min 54 s of wall time and 46 CPU minutes, tests and the planted fault included. One converter run, trim search included, stays near 3 CPU minutes against the 6 that the plan allows.
