@@ -24,7 +24,7 @@ The plan was reviewed before circuit work (D0 to D8), and a second review of the
      - blocks a row
      - lvt folds and loads. The V-to-I's tails copy a local replica with 60 mV of degeneration, and the VCO's base-current devices are W=200.
      - headroom row (v2i_dc, least VDS - VDSAT over -200 to +200 mV, at least 50 mV); input_gain row for KV
-     - Run: 182 mV at tt, 61 mV at ss_cold, 201 mV at ff_hot. KV against tt is not within 20% at the corners (174 and 484 MHz/V at codes 31 and 0), because the VCO's centre moves. Open, pending under input_gain.
+     - Run: 182 mV at tt, 61 mV at ss_cold, 201 mV at ff_hot. KV against tt is not within 20% at the corners (176 and 485 MHz/V at codes 31 and 0, adc_gain), because the VCO's centre moves. Open, pending under input_gain.
    * - D2
      - Thermal and flicker noise of the input-to-tail path limit SNDR to 49 to 55 dB.
      - blocks a row
