@@ -1,0 +1,37 @@
+* VCO block fixture: bias, a 50 uA stand-in for the V-to-I at zero input, and
+* the divider as CKV load
+
+.param code=16
+
+* supplies and bias
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vdd}
+Vhalf half 0 {vdd/2}
+I1 0 iref 10u
+Xbias iref nb pb vdda 0 bias
+
+* v2i stand-in at zero input
+Viv ivsupply 0 {vdd}
+Iiv ivsupply iv 50u
+
+* enable at 1 ns, so a trial after reset starts from the kick
+* An .ic on a ring node starts it too, but the first cycles then pull IV by
+* 40 mV and the frequency takes 200 ns to settle.
+Ven ensource 0 pulse(0 {vdd} 1n 100p 100p 1 2)
+Ren ensource en 50
+
+* trim code, TRIM0 the least significant bit
+Vtrim0 trim0 0 {vdd*(code - 2*floor(code/2))}
+Vtrim1 trim1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vtrim2 trim2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+Vtrim3 trim3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+Vtrim4 trim4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+
+Xdut iv trim0 trim1 trim2 trim3 trim4 en ckv nb vdda vddd 0 vco
+
+* CKV load: the divider, converting at density 0 with its own clock
+Vclk clksource 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+Rclk clksource clk 50
+Vbit bit 0 0
+Vbitb bitb 0 {vdd}
+Xdivider ckv bit bitb clk en up upb clki vddd 0 divider
