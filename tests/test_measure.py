@@ -140,6 +140,16 @@ def test_startup_without_oscillation_gives_record_bound(tmp_path):
     assert figures(run.stdout)["startup_ns"] == pytest.approx(54.99, abs=0.02)
 
 
+def test_short_record_without_start_fails(tmp_path):
+    time = np.arange(0, 30e-9, 10e-12)
+    path = tmp_path / "short.dat"
+    synth.write(path, time, {"v(en)": synth.square(time, [5e-9], 1.8),
+                             "v(ckv)": np.full_like(time, 0.9)})
+    run = run_cli("startup", str(path), "--vdd", "1.8")
+    assert run.returncode != 0
+    assert " = " not in run.stdout
+
+
 def test_startup_without_enable_fails(tmp_path):
     time = np.arange(0, 60e-9, 10e-12)
     path = tmp_path / "no_enable.dat"

@@ -10,6 +10,9 @@ from .waveform import MeasurementError, edges, load, phase, sample
 # DOUT is BIT retimed on the next clock edge
 LATENCY = 1
 
+# least record after EN for a start-up bound, twice the 20 ns limit
+MIN_BOUND_NS = 40.0
+
 
 @dataclass
 class Window:
@@ -222,6 +225,11 @@ def main(argv=None):
             wave = load(resolve(args.waveform), ["v(en)", "v(ckv)"])
             value, settled = startup_ns(wave["time"], wave["v(en)"], wave["v(ckv)"], vdd)
             if not settled:
+                # a short record would give a bound small enough to look like a pass
+                if value < MIN_BOUND_NS:
+                    raise MeasurementError(
+                        f"the ring has not settled, and {value:.1f} ns of record after "
+                        f"EN is too short to bound its start-up")
                 print("the ring has not settled by the end of the record, "
                       "so startup_ns is only a lower bound", file=sys.stderr)
             _print("startup_ns", value)
