@@ -30,13 +30,13 @@ The plan was reviewed before circuit work (D0 to D8), and a second review of the
      - blocks a row
      - Five devices in the path, long and degenerated, I_M = 100 uA.
      - noise_path (.noise of bias, V-to-I, summing master and one tail, 1.5 to 100 kHz) and resistor_noise row
-     - Run at tt: 18.4 uV rms, -71.7 dBc against the 100 mV tone. res_high_po noise matches 4kTR (ratio 1.00). The degeneration is 60 to 120 mV in the V-to-I, not 0.3 V, for headroom. ff_hot not run. The model that takes this figure is not built.
+     - Run at tt: 18.5 uV rms, -71.6 dBc against the 100 mV tone. res_high_po noise matches 4kTR (ratio 1.00). The degeneration is 60 to 120 mV in the V-to-I, not 0.3 V, for headroom. ff_hot not run. The model that takes this figure is not built.
    * - D3
      - DC terms (trim residual, DC current into VINT, CP1 ratio) move the lock point until the loop slips.
      - blocks a row
      - IFF from matched copies, DC error within 0.5 uA, CP1 ratio within 2%.
      - cp_dc (pump currents), model window spare, adc_sine at ff_hot one step off, no_slip_mismatch
-     - cp_dc at tt: CP1 ratio 1.221, CP2 up and down within 0.01 uA. no_slip_mismatch run at tt. The model and the off-code run are not built.
+     - cp_dc at tt (design run): CP1 ratio 1.221, CP2 up and down within 0.01 uA. no_slip_mismatch run at tt. The model and the off-code run are not built.
    * - D4
      - With EN low nothing held VINT, and the detector could start in the wrong polarity.
      - blocks a row
@@ -66,7 +66,7 @@ The plan was reviewed before circuit work (D0 to D8), and a second review of the
      - erodes margin
      - Measure one converter run first and make the deck leaner if it takes over 6 minutes.
      - CPU time of each bench, recorded in the datasheet
-     - Run: in the sign-off run of a clean clone each converter run took 158 to 176 s on one thread, search included, and the whole run 7 min 54 s on eight cores (doc/datasheet.md).
+     - Run: in the sign-off run of a clean clone each converter run took 168 to 189 s on one thread, search included, and the whole CI run 8 min 12 s on eight cores (doc/datasheet.md).
    * - R1
      - A code found at start-up stops being valid as the die warms, and the loop slips.
      - blocks a row
@@ -84,7 +84,7 @@ The plan was reviewed before circuit work (D0 to D8), and a second review of the
      - blocks a row
      - The noise bench includes the bias block with its real 10 uA source.
      - noise_path
-     - Run at tt with the bias block in the deck (18.4 uV rms). The master diode is W=8 L=8, not yet enlarged, since its own share was not separated in this run.
+     - Run at tt with the bias block in the deck (18.5 uV rms). The master diode is W=8 L=8, not yet enlarged, since its own share was not separated in this run.
    * - R4
      - Ring phase noise taken from a power-and-swing formula hides flicker in the loads and the VBP replica.
      - blocks a row

@@ -49,7 +49,7 @@ All figures are from schematic simulations with the kit's models. Pending rows a
 | headroom | 182 / 61 / 201 mV | every corner | schematic | v2i_dc | met |
 | resistor_noise | 1.00 of 4kTR | tt | schematic | noise_path | met |
 
-The tt figures come from `signoff sim` runs of each bench at tt. input_gain, no_slip_warm, headroom and resistor_noise are rows of the project's own configuration, beside the specification's.
+The figures come from the sign-off run of a clean clone, started by .ci/run. input_gain, no_slip_warm, headroom and resistor_noise are rows of the project's own configuration, beside the specification's.
 
 ## Use
 
