@@ -1,5 +1,8 @@
 wacringadc converter at a DC input
 
+* enable 1 ns after a clock edge
+.param en_at=2n
+
 .include $ROOT/benches/converter.spice
 
 * differential input {vin} about 1.0 V, held at zero during the search

@@ -1,5 +1,8 @@
 wacringadc converter gain: VCO frequency at -50, 0 and +50 mV after the trim search
 
+* enable 1 ns after a clock edge
+.param en_at=2n
+
 .include $ROOT/benches/converter.spice
 
 * differential input {step}, held at zero during the search

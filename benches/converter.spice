@@ -17,8 +17,8 @@ Iref 0 iref 10u
 Vclk clk_source 0 PULSE(0 {vdd} 1n 100p 100p 4.9n 10n)
 Rclk clk_source clk 50
 
-* enable after 2 ns, through 50 ohm
-Ven en_source 0 PULSE(0 {vdd} 2n 100p 100p 1 2)
+* enable at en_at, which each deck sets, through 50 ohm
+Ven en_source 0 PULSE(0 {vdd} {en_at} 100p 100p 1 2)
 Ren en_source en 50
 
 * trim code, TRIM0 the least significant bit

@@ -1,7 +1,7 @@
 * input-path fixture: bias, V-to-I, the VCO idle at code 21 as its load, and
 * the charge pump taking IFF
 
-* supplies and bias, the master's noise reaches IOP through NB
+* supplies and bias, the master's noise reaches IV through the VCO's base current
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 I1 0 iref 10u
@@ -14,7 +14,12 @@ Edn inns cm cm inps 1
 Rip inps vinp 1k
 Rin inns vinn 1k
 
-XV vinp vinn iop ifp ifn nb vdda 0 v2i
+XV vinp vinn iop ifpv ifnv nb vddv 0 v2i
+
+* ammeters: V-to-I supply, IFP and IFN at their pins
+Vddv vdda vddv 0
+Vifp ifpv ifp 0
+Vifn ifnv ifn 0
 
 * VCO at code 21 with EN low
 * EN low steers the tails to VDDA but keeps the summing master and the base

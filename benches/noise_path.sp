@@ -1,36 +1,35 @@
-v2i input-referred noise through the VCO summing master to a stage tail
+v2i input-referred noise at the VCO summing node
 
 .include $ROOT/benches/input_path.spice
-
-* sense tail
-* A copy of the stage 1 fixed tail (XMT1F over XRT1F) on IV stands in for the
-* real one, whose drain is inside the VCO. Hsense turns its drain current into
-* a noiseless voltage at 1 V/A.
-XMTS tdrain iv tsrc 0 sky130_fd_pr__nfet_01v8 w=115 l=8 nf=1 ad=33.35 as=33.35 pd=230.58 ps=230.58
-XRTS tsrc 0 0 sky130_fd_pr__res_high_po w=0.35 l=4.14
-Vtail vdda tdrain 0
-Hsense isense 0 Vtail 1
 
 * lone 30k resistor for the model check
 Ires 0 rnode 1u ac 1
 XRL rnode 0 0 sky130_fd_pr__res_high_po w=0.35 l=29.6
 
 .control
-* tail current and gain
+* gain from vin to IV
 op
-let tail_ua = 1e6 * i(vtail)
-print tail_ua
 ac lin 1 10k 10k
-let tail_gain_uav = 1e6 * abs(v(isense)) / 2
-print tail_gain_uav
+let iv_gain = abs(v(iv)) / 2
+print iv_gain
 
 * path noise, 1.5 kHz to 100 kHz
-noise v(isense) Vdp dec 20 1.5k 100k
-setplot noise2
+* Every stage tail copies IV, so the noise at IV referred to the input is the
+* path's noise without that of any one tail.
+noise v(iv) Vdp dec 20 1.5k 100k 1
 let noise_uv_rms = 2e6 * inoise_total
 let noise_dbc = 20 * log10(2 * inoise_total / 70.7e-3)
-let onoise_na_rms = 1e9 * onoise_total
-print noise_uv_rms noise_dbc onoise_na_rms
+print noise_uv_rms noise_dbc
+
+* IREF master's share, from its devices' own terms
+let iref_sq = inoise_total.m.xb.xmn0a.msky130_fd_pr__nfet_01v8^2 + inoise_total.m.xb.xmn0b.msky130_fd_pr__nfet_01v8^2
+let iref_sq = iref_sq + inoise_total_r.xb.xrn0.rbody^2 + inoise_total_r.xb.xrn0.rhead^2
+let iref_flicker_sq = inoise_total.m.xb.xmn0a.msky130_fd_pr__nfet_01v8.1overf^2 + inoise_total.m.xb.xmn0b.msky130_fd_pr__nfet_01v8.1overf^2
+let iref_master_uv_rms = 2e6 * sqrt(iref_sq)
+let iref_master_dbc = 20 * log10(2 * sqrt(iref_sq) / 70.7e-3)
+let iref_flicker_uv_rms = 2e6 * sqrt(iref_flicker_sq)
+let rest_uv_rms = 2e6 * sqrt(inoise_total^2 - iref_sq)
+print iref_master_uv_rms iref_master_dbc iref_flicker_uv_rms rest_uv_rms
 
 * resistor noise against 4kTR, 27 C since the bench runs at tt
 op

@@ -7,11 +7,11 @@ Vddd vddd 0 {vdd}
 Iref 0 iref 10u
 Xbias iref nb pb vdda 0 bias
 
-* VREF from a stiff divider, VINT on the integrator capacitor
-Vref vref_src 0 0.95
+* VREF at VDDA/2 as from the pump's divider, VINT on the integrator capacitor
+Vref vref_src 0 {vdd/2}
 Rref vref_src vref 1k
 Cref vref 0 1p
-Vint vint_src 0 PWL(0 0.951 55n 0.951 55.1n 0.949 115n 0.949 115.1n 0.951)
+Vint vint_src 0 PWL(0 {vdd/2+0.001} 55n {vdd/2+0.001} 55.1n {vdd/2-0.001} 115n {vdd/2-0.001} 115.1n {vdd/2+0.001})
 Rint vint_src vint 1k
 Cint vint 0 2p
 
@@ -25,10 +25,21 @@ Ren en_src en 1k
 Xdiv ckv bit bitb clk en up upb clki vddd 0 divider
 
 Xq vint vref clki en bit bitb dout nb vdda vddq 0 quantizer
-* CP2 switch gates and the DOUT pin
-Cbit bit 0 5f
-Cbitb bitb 0 5f
+
+* the top level's wire loads
+Cclki clki 0 15f
+Cbit bit 0 22f
+Cbitb bitb 0 22f
 Cdout dout 0 10f
+
+* the charge pump as the load on BIT and BITB, on its own supply and bias
+Vddp vddp 0 {vdd}
+Irefp 0 irefp 10u
+Xbiasp irefp nbp pbp vddp 0 bias
+Iifp vddp ifp 15u
+Iifn vddp ifn 15u
+Vpint pint 0 {vdd/2}
+Xcp up upb bit bitb ifp ifn en nbp pbp pint pref vddp 0 chargepump
 
 .save v(clki) v(bit) v(vint) v(vref) v(xq.pre_a) v(xq.pre_b) v(vdda) i(vdda) i(vddq)
 
@@ -46,6 +57,10 @@ let bit_neg = bit_low gt half
 print bit_pos bit_neg
 
 * resolution of the first decision after each sign change
+* A decision that goes the wrong way leaves these at the record's end, so
+* tq_ns reads several ns instead of going missing.
+let bit_fall = 130n
+let bit_rise = 130n
 meas tran clki_neg when v(clki)=$&half rise=7
 meas tran bit_fall when v(bit)=$&half fall=1 from=60n
 meas tran clki_pos when v(clki)=$&half rise=13

@@ -26,6 +26,20 @@ DECK = """vco trim search
 
 .include {search}
 
+* the ends of the DAC, so the span shows
+.control
+foreach trial 0 31
+  alterparam code = $trial
+  reset
+  tran 50p 60n
+  let above = v(ckv) - v(half)
+  meas tran span_period trig above val=0 rise=1 td=16n targ above val=0 rise=3 td=16n
+  let spanf = 2 / span_period
+  echo "span: code $trial f $&spanf"
+  destroy all
+end
+.endc
+
 .end
 """
 
@@ -74,8 +88,15 @@ def main():
     code = round(found["code"])
     centre = found["centre_hz"]
 
+    ends = re.findall(rf"^span: code {number} f {number}", log, re.MULTILINE)
+    span = {round(float(code)): float(value) for code, value in ends}
+    if set(span) != {0, 31}:
+        fail("the frequencies at codes 0 and 31 are missing, see trim.log")
+
     for trial_code, value in sorted(measured.items()):
         print(f"# code {trial_code}: {value / 1e6:.2f} MHz")
+    print(f"f_code0_mhz = {span[0] / 1e6:.3f}")
+    print(f"f_code31_mhz = {span[31] / 1e6:.3f}")
     print(f"centre_error_pct = {100 * (centre - TARGET_HZ) / TARGET_HZ:.3f}")
     print(f"code = {code}")
     neighbour = code + 1 if code + 1 in measured else code - 1

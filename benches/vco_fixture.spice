@@ -1,7 +1,6 @@
-* VCO block fixture: bias, a 50 uA stand-in for the V-to-I at zero input, and
-* the divider as CKV load
+* VCO block fixture: bias, the V-to-I, and the divider on CKV
 
-.param code=16
+.param code=16 vin=0
 
 * supplies and bias
 Vdda vdda 0 {vdd}
@@ -10,14 +9,19 @@ Vhalf half 0 {vdd/2}
 I1 0 iref 10u
 Xbias iref nb pb vdda 0 bias
 
-* v2i stand-in at zero input
-Viv ivsupply 0 {vdd}
-Iiv ivsupply iv 50u
+* V-to-I, zero input unless a deck moves vin, through 1k a side
+* IFP and IFN end on the integrator's level, where the charge pump holds them.
+Vinp inp_source 0 {1.0 + vin/2}
+Vinn inn_source 0 {1.0 - vin/2}
+Rinp inp_source vinp 1k
+Rinn inn_source vinn 1k
+Vint vint 0 0.95
+Xv2i vinp vinn iv vint vint nb vdda 0 v2i
 
 * enable at 1 ns, so a trial after reset starts from the kick
 * An .ic on a ring node starts it too, but the first cycles then pull IV by
 * 40 mV and the frequency takes 200 ns to settle.
-Ven ensource 0 pulse(0 {vdd} 1n 100p 100p 1 2)
+Ven ensource 0 dc 0 pulse(0 {vdd} 1n 100p 100p 1 2)
 Ren ensource en 50
 
 * trim code, TRIM0 the least significant bit

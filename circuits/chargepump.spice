@@ -24,10 +24,10 @@ XMNR nref nref nrs VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40
 XRNR nrs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=15
 
 * CP1 current sources
-* 1.22 x XMPR, trimmed up 1% for the NMOS copy's small excess
-XMU1 xp1 pref u1s VDDA sky130_fd_pr__pfet_01v8_lvt w=24.7 l=4 nf=1 ad=7.163 as=7.163 pd=49.98 ps=49.98
-* 10k / 1.22
-XRU1 u1s VDDA VSS sky130_fd_pr__res_high_po w=0.35 l=8.1
+* 1.13 x XMPR, trimmed up 1% for the NMOS copy's small excess
+XMU1 xp1 pref u1s VDDA sky130_fd_pr__pfet_01v8_lvt w=22.8 l=4 nf=1 ad=6.612 as=6.612 pd=46.18 ps=46.18
+* 10k / 1.13, shortened for end resistance
+XRU1 u1s VDDA VSS sky130_fd_pr__res_high_po w=0.35 l=8.8
 * 1 x XMNR: 10 uA
 XMD1 xn1 nref d1s VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * matched to XRNR
@@ -43,6 +43,30 @@ XMD2 xn2 nref d2s VSS sky130_fd_pr__nfet_01v8 w=24 l=4 nf=1 ad=6.96 as=6.96 pd=4
 * 15k / 1.2
 XRD2 d2s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=12.5
 
+* steering held on the dummies while EN is low
+* In reset UP is low and BIT high, which left CP1's source and CP2's sink on
+* VINT. Their current ran through the clamp into VREF and moved it by 0.3 to
+* 0.5 V, so the loop started far from VREF. CP1's sink and CP2's source
+* already sit on their dummies in reset.
+XGU1P su1 UPB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGU1Q su1 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGU1N su1 UPB gu1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGU1M gu1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGV1P sv1 su1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGV1N sv1 su1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGU2P su2 BITB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGU2Q su2 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGU2N su2 BITB gu2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGU2M gu2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGV2P sv2 su2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGV2N sv2 su2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGE2P se2 BIT VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGE2Q se2 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGE2N se2 BIT ge2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGE2M ge2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGD2P sd2 se2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XGD2N sd2 se2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * CP1 steering
 * Small switches for little injection. When VINT is above the on switch's
 * gate drive the switch runs as a cascode, which only raises Rout.
@@ -50,18 +74,18 @@ XSD1 VINT UP xn1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4
 * dummy side of XSD1
 XSE1 dumn UPB xn1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * lvt: a pfet_01v8 switch would hold xp1 above 1.3 V at ss_cold
-XSU1 VINT UP xp1 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSU1 VINT su1 xp1 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * dummy side of XSU1
-XSV1 dump UPB xp1 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSV1 dump sv1 xp1 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CP2 steering
-XSD2 VINT BIT xn2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSD2 VINT sd2 xn2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * dummy side of XSD2
-XSE2 dumn BITB xn2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSE2 dumn se2 xn2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * lvt, as XSU1
-XSU2 VINT BIT xp2 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSU2 VINT su2 xp2 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * dummy side of XSU2
-XSV2 dump BITB xp2 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSV2 dump sv2 xp2 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dummy loads
 * The steered-off currents go into diodes that sit near VREF, so the switch
@@ -76,13 +100,15 @@ XMDP dump dump VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8
 * IFP arrives as a current, so it joins VINT through a short resistor
 XRIF IFP VINT VSS sky130_fd_pr__res_high_po w=1.41 l=2
 * IFN diode, L=8 for a high Rout at VINT
-XMFD IFN IFN fds VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 10k: 0.15 V at 15 uA
-XRFD fds VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10
+* W=32 keeps IFN low enough for the V-to-I's IFN copy at ss_cold, which now
+* carries about 23 uA
+XMFD IFN IFN fds VSS sky130_fd_pr__nfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 6.5k: 0.15 V at 23 uA
+XRFD fds VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6.5
 * 1:1 sink from VINT
-XMFO VINT IFN fos VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFO VINT IFN fos VSS sky130_fd_pr__nfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * matched to XRFD
-XRFO fos VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10
+XRFO fos VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6.5
 
 * EN clamp
 * minimum inverter for the clamp's NMOS gate

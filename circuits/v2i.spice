@@ -1,86 +1,68 @@
-* wacringadc v2i: degenerated NMOS pair folded onto lvt PMOS mirrors
+* wacringadc v2i: degenerated NMOS pair, IOP as the difference of the two folds
 
 .subckt v2i VINP VINN IOP IFP IFN NB VDDA VSS
 
 * tail reference
-* NB sinks would need 0.6 V at the pair's sources, which sit near 0.25 V at
-* ss_cold. The tails therefore copy a local replica tail with only 60 mV of
-* degeneration, fed from NB through a degenerated PMOS turn. The chain runs at
-* the full 50 uA because its noise reaches IOP as common mode, and at 10 uA
-* with a 1:5 copy it was the largest term in the path.
-* five NB units, copy the master's density
-XMRN prefp NB rsrc VSS sky130_fd_pr__nfet_01v8 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* five 30k units in parallel, so the ratio holds despite end resistance
-XRRN1 rsrc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=29.6
-* 30k unit
-XRRN2 rsrc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=29.6
-* 30k unit
-XRRN3 rsrc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=29.6
-* 30k unit
-XRRN4 rsrc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=29.6
-* 30k unit
-XRRN5 rsrc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=29.6
-* 2k: 0.1 V at 50 uA, all the NB units' drain allows
-XRRP rpsrc VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=8.6
-* W=160 L=4: low VSG so the NB units keep their margin at ss_cold
-XMRP prefp prefp rpsrc VDDA sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
-* matched to XRRP
-XRRO rosrc VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=8.6
-* PMOS turn output, 50 uA into the replica
-XMRO tgate prefp rosrc VDDA sky130_fd_pr__pfet_01v8_lvt w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
-* replica tail, diode connected
-XMTR tgate tgate tsrc VSS sky130_fd_pr__nfet_01v8 w=600 l=8 nf=1 ad=174 as=174 pd=1200.58 ps=1200.58
-* matched to the tail resistors
-XRTR tsrc VSS VSS sky130_fd_pr__res_high_po w=1.41 l=4.85
+* Noise of this chain reaches both tails alike and cancels in IOP and in
+* IFP - IFN, so a single NB unit at 10 uA is enough.
+XMRN rp NB rns VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRRN rns VSS VSS sky130_fd_pr__res_high_po w=0.35 l=29.6
+* 10k: only 0.1 V, so the NB unit keeps its margin at ss_cold
+XRRP rps VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=42.21
+XMRP rp rp rps VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XRRO ros VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=42.21
+XMRO tg rp ros VDDA sky130_fd_pr__pfet_01v8_lvt w=100 l=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+* replica tail, one tail over 4.5
+XMTR tg tg trs VSS sky130_fd_pr__nfet_01v8_lvt w=88.89 l=8 nf=1 ad=25.78 as=25.78 pd=178.36 ps=178.36
+XRTR trs VSS VSS sky130_fd_pr__res_high_po w=1.41 l=68.27
 
-* tails
-* W=600 L=8: 50 uA near weak inversion, vdsat about 70 mV at ss_cold
-XMT1 sp tgate ts1 VSS sky130_fd_pr__nfet_01v8 w=600 l=8 nf=1 ad=174 as=174 pd=1200.58 ps=1200.58
-* 1.2k: 60 mV at 50 uA, all the headroom allows
-XRT1 ts1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=4.85
-* matched to XMT1
-XMT2 sn tgate ts2 VSS sky130_fd_pr__nfet_01v8 w=600 l=8 nf=1 ad=174 as=174 pd=1200.58 ps=1200.58
-* matched to XRT1
-XRT2 ts2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=4.85
+* tails, 45 uA each
+* The pair's sources fall to about 0.3 V at ss_cold and -200 mV, which leaves
+* 0.16 V for degeneration. Each tail's own noise is not cancelled: Rdeg, not
+* the pair, carries it to the other side, so it reaches IOP almost in full.
+XMT1 sp tg ts1 VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=8 nf=1 ad=116 as=116 pd=800.58 ps=800.58
+XRT1 ts1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=14.23
+XMT2 sn tg ts2 VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=8 nf=1 ad=116 as=116 pd=800.58 ps=800.58
+XRT2 ts2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=14.23
 
 * input pair
-* W=320 L=2: low VGS so the sources stay clear of the tails
-XMIP dp VINP sp VSS sky130_fd_pr__nfet_01v8 w=320 l=2 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
-* matched to XMIP
-XMIN dn VINN sn VSS sky130_fd_pr__nfet_01v8 w=320 l=2 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
-* 1.7k Rdeg: body effect and 2/gm bring Reff to about 4.3k at tt
-XRDG sp sn VSS sky130_fd_pr__res_high_po w=1.41 l=7.3
+* lvt for a low VGS. The standard device's sources sit 0.13 V lower and
+* leave no room for the tails at ss_cold.
+XMIP dp VINP sp VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=4 nf=1 ad=87 as=87 pd=600.58 ps=600.58
+XMIN dn VINN sn VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=4 nf=1 ad=87 as=87 pd=600.58 ps=600.58
+* 9.2k: with 2/gm and the body effect, Gm is 150 uA/V (v2i_dc, tt, schematic)
+XRDG sp sn VSS sky130_fd_pr__res_high_po w=1.41 l=48.3
 
 * fold, VINP side
-* 0.8k: 77 mV at the 96 uA of a +200 mV input, all that IOP's headroom allows
-XRFP fsp VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=3.3
-* W=400 L=4: low VSDSAT at 96 uA, so IOP stays saturated with IV at 1.31 V
-XMFP dp dp fsp VDDA sky130_fd_pr__pfet_01v8_lvt w=400 l=4 nf=1 ad=116 as=116 pd=800.58 ps=800.58
-
-* IOP output, 1:1
-* matched to XRFP
-XROP osp VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=3.3
-* matched to XMFP
-XMOP IOP dp osp VDDA sky130_fd_pr__pfet_01v8_lvt w=400 l=4 nf=1 ad=116 as=116 pd=800.58 ps=800.58
-
-* IFP copy, 0.128 of the branch
-* IFF must be 2 I2 KV / fCLK per volt, which with KV = 250 MHz/V from
-* 232 uA/V of IOP is 0.255 dI, so each copy carries 0.128 of its branch.
-* The length is set by simulation because the fold resistor's ends weigh more.
-XRCP csp VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=34.2
-* 0.128 x XMFP
-XMCP IFP dp csp VDDA sky130_fd_pr__pfet_01v8_lvt w=51.2 l=4 nf=1 ad=14.85 as=14.85 pd=102.98 ps=102.98
+* W=1000 L=2 for a low VSG, which sets the pair's drain at ss_cold
+* 3.8k: 0.17 V at 45 uA, the most the pair's drain allows at ss_cold
+XRFP fsp VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=15.2
+XMFP dp dp fsp VDDA sky130_fd_pr__pfet_01v8_lvt w=1000 l=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58
+* IOP source
+XROP osp VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=15.2
+XMOP IOP dp osp VDDA sky130_fd_pr__pfet_01v8_lvt w=1000 l=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58
+* IFP copy, 0.4 of the branch
+* The resistor is 0.7% longer than 1/0.4 of the fold's, which brings
+* IFP - IFN to 0.400 of the change in IOP (v2i_dc, tt, schematic).
+XRCP csp VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=30.69
+XMCP IFP dp csp VDDA sky130_fd_pr__pfet_01v8_lvt w=526 l=2 nf=1 ad=152.54 as=152.54 pd=1052.58 ps=1052.58
 
 * fold, VINN side
-* matched to XRFP
-XRFN fsn VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=3.3
-* matched to XMFP, keeps both pair drains at one level
-XMFN dn dn fsn VDDA sky130_fd_pr__pfet_01v8_lvt w=400 l=4 nf=1 ad=116 as=116 pd=800.58 ps=800.58
+XRFN fsn VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=15.2
+XMFN dn dn fsn VDDA sky130_fd_pr__pfet_01v8_lvt w=1000 l=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58
+* turn into the NMOS mirror
+XRTN tsn VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=15.2
+XMTN nd dn tsn VDDA sky130_fd_pr__pfet_01v8_lvt w=1000 l=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58
+* IFN copy, 0.4 of the branch
+XRCN csn VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=30.69
+XMCN IFN dn csn VDDA sky130_fd_pr__pfet_01v8_lvt w=526 l=2 nf=1 ad=152.54 as=152.54 pd=1052.58 ps=1052.58
 
-* IFN copy, 0.128 of the branch
-* matched to XRCP
-XRCN csn VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=34.2
-* 0.128 x XMFN
-XMCN IFN dn csn VDDA sky130_fd_pr__pfet_01v8_lvt w=51.2 l=4 nf=1 ad=14.85 as=14.85 pd=102.98 ps=102.98
+* NMOS mirror, sinks the VINN branch from IOP
+* lvt keeps the diode's gate low enough for XMTN at ss_cold
+* 7.8k: 0.35 V at 45 uA
+XMND nd nd nds VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=8 nf=1 ad=116 as=116 pd=800.58 ps=800.58
+XRND nds VSS VSS sky130_fd_pr__res_high_po w=1.41 l=32.57
+XMNO IOP nd nos VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=8 nf=1 ad=116 as=116 pd=800.58 ps=800.58
+XRNO nos VSS VSS sky130_fd_pr__res_high_po w=1.41 l=32.57
 
 .ends v2i

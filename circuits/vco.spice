@@ -1,155 +1,247 @@
-* wacringadc vco: three-stage replica-biased ring with the trim DAC in its tails
+* wacringadc vco: three-stage ring, replica-biased loads, the trim DAC in its tails
+
+* DAC unit, tail device over its own degeneration
+* The resistor is two straight segments, as drawn, so the schematic and the
+* extracted netlist carry the same heads.
+.subckt vco_unit D G VSS
+XM D G s VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=2 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ lvt keeps IV near 1 V at ss_cold; short, so 274 gates load IV with about 6 pF
+XR1 s m VSS sky130_fd_pr__res_high_po w=0.35 l=37.6 $ 77k in all, 0.2 V at the 2.58 uA of code 16
+XR2 m VSS VSS sky130_fd_pr__res_high_po w=0.35 l=37.6
+.ends vco_unit
+
+* 5-bit DAC: 23 fixed units and 1 to 16 switched units
+.subckt vco_dac T TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IV VSS
+* fixed part
+XF01 T IV VSS vco_unit
+XF02 T IV VSS vco_unit
+XF03 T IV VSS vco_unit
+XF04 T IV VSS vco_unit
+XF05 T IV VSS vco_unit
+XF06 T IV VSS vco_unit
+XF07 T IV VSS vco_unit
+XF08 T IV VSS vco_unit
+XF09 T IV VSS vco_unit
+XF10 T IV VSS vco_unit
+XF11 T IV VSS vco_unit
+XF12 T IV VSS vco_unit
+XF13 T IV VSS vco_unit
+XF14 T IV VSS vco_unit
+XF15 T IV VSS vco_unit
+XF16 T IV VSS vco_unit
+XF17 T IV VSS vco_unit
+XF18 T IV VSS vco_unit
+XF19 T IV VSS vco_unit
+XF20 T IV VSS vco_unit
+XF21 T IV VSS vco_unit
+XF22 T IV VSS vco_unit
+XF23 T IV VSS vco_unit
+
+* bit 0
+XB0U01 D0 IV VSS vco_unit
+
+* bit 1
+XB1U01 D1 IV VSS vco_unit
+XB1U02 D1 IV VSS vco_unit
+
+* bit 2
+XB2U01 D2 IV VSS vco_unit
+XB2U02 D2 IV VSS vco_unit
+XB2U03 D2 IV VSS vco_unit
+XB2U04 D2 IV VSS vco_unit
+
+* bit 3
+XB3U01 D3 IV VSS vco_unit
+XB3U02 D3 IV VSS vco_unit
+XB3U03 D3 IV VSS vco_unit
+XB3U04 D3 IV VSS vco_unit
+XB3U05 D3 IV VSS vco_unit
+XB3U06 D3 IV VSS vco_unit
+XB3U07 D3 IV VSS vco_unit
+XB3U08 D3 IV VSS vco_unit
+
+* bit 4
+XB4U01 D4 IV VSS vco_unit
+XB4U02 D4 IV VSS vco_unit
+XB4U03 D4 IV VSS vco_unit
+XB4U04 D4 IV VSS vco_unit
+XB4U05 D4 IV VSS vco_unit
+XB4U06 D4 IV VSS vco_unit
+XB4U07 D4 IV VSS vco_unit
+XB4U08 D4 IV VSS vco_unit
+XB4U09 D4 IV VSS vco_unit
+XB4U10 D4 IV VSS vco_unit
+XB4U11 D4 IV VSS vco_unit
+XB4U12 D4 IV VSS vco_unit
+XB4U13 D4 IV VSS vco_unit
+XB4U14 D4 IV VSS vco_unit
+XB4U15 D4 IV VSS vco_unit
+XB4U16 D4 IV VSS vco_unit
+
+* bit switches
+XS0 T TRIM0 D0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch widths follow the bit weight
+XS1 T TRIM1 D1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XS2 T TRIM2 D2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XS3 T TRIM3 D3 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XS4 T TRIM4 D4 VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+.ends vco_dac
 
 .subckt vco IV TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN CKV NB VDDA VDDD VSS
 
-* summing master
-XMM IV IV sm VSS sky130_fd_pr__nfet_01v8 w=195 l=8 nf=1 ad=56.55 as=56.55 pd=390.58 ps=390.58 $ 39 units of 5 um at 0.51 uA/um keep IV near 1.1 V at ss_cold
-XRM sm VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2.05 $ 3 kOhm, 0.3 V at 100 uA, the unit resistor over 39
+* summing master, 58 units
+XM01 IV IV VSS vco_unit
+XM02 IV IV VSS vco_unit
+XM03 IV IV VSS vco_unit
+XM04 IV IV VSS vco_unit
+XM05 IV IV VSS vco_unit
+XM06 IV IV VSS vco_unit
+XM07 IV IV VSS vco_unit
+XM08 IV IV VSS vco_unit
+XM09 IV IV VSS vco_unit
+XM10 IV IV VSS vco_unit
+XM11 IV IV VSS vco_unit
+XM12 IV IV VSS vco_unit
+XM13 IV IV VSS vco_unit
+XM14 IV IV VSS vco_unit
+XM15 IV IV VSS vco_unit
+XM16 IV IV VSS vco_unit
+XM17 IV IV VSS vco_unit
+XM18 IV IV VSS vco_unit
+XM19 IV IV VSS vco_unit
+XM20 IV IV VSS vco_unit
+XM21 IV IV VSS vco_unit
+XM22 IV IV VSS vco_unit
+XM23 IV IV VSS vco_unit
+XM24 IV IV VSS vco_unit
+XM25 IV IV VSS vco_unit
+XM26 IV IV VSS vco_unit
+XM27 IV IV VSS vco_unit
+XM28 IV IV VSS vco_unit
+XM29 IV IV VSS vco_unit
+XM30 IV IV VSS vco_unit
+XM31 IV IV VSS vco_unit
+XM32 IV IV VSS vco_unit
+XM33 IV IV VSS vco_unit
+XM34 IV IV VSS vco_unit
+XM35 IV IV VSS vco_unit
+XM36 IV IV VSS vco_unit
+XM37 IV IV VSS vco_unit
+XM38 IV IV VSS vco_unit
+XM39 IV IV VSS vco_unit
+XM40 IV IV VSS vco_unit
+XM41 IV IV VSS vco_unit
+XM42 IV IV VSS vco_unit
+XM43 IV IV VSS vco_unit
+XM44 IV IV VSS vco_unit
+XM45 IV IV VSS vco_unit
+XM46 IV IV VSS vco_unit
+XM47 IV IV VSS vco_unit
+XM48 IV IV VSS vco_unit
+XM49 IV IV VSS vco_unit
+XM50 IV IV VSS vco_unit
+XM51 IV IV VSS vco_unit
+XM52 IV IV VSS vco_unit
+XM53 IV IV VSS vco_unit
+XM54 IV IV VSS vco_unit
+XM55 IV IV VSS vco_unit
+XM56 IV IV VSS vco_unit
+XM57 IV IV VSS vco_unit
+XM58 IV IV VSS vco_unit
 
-* base current, 50 uA into IV
-XMBN bd NB sbn VSS sky130_fd_pr__nfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ NB unit times 2.5 sinks 25 uA
-XRBN sbn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=11.09 $ 12 kOhm, the 30 kOhm master resistor over 2.5
-XMBD bd bd sbd VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ W=200 for a low VSDSAT, so the copies stay saturated with IV at 1.32 V (ss_cold, +200 mV)
-XRBD VDDA sbd VSS sky130_fd_pr__res_high_po w=0.35 l=3.05 $ 4 kOhm, only 0.1 V because IV sits 0.5 V below VDDA
-XMBO1 IV bd sbo1 VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ copy of the diode, 25 uA
-XRBO1 VDDA sbo1 VSS sky130_fd_pr__res_high_po w=0.35 l=3.05 $ matches the diode's degeneration
-XMBO2 IV bd sbo2 VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ copy of the diode, 25 uA
-XRBO2 VDDA sbo2 VSS sky130_fd_pr__res_high_po w=0.35 l=3.05 $ matches the diode's degeneration
+* base current, 150 uA into IV
+XMBN bd NB sbn VSS sky130_fd_pr__nfet_01v8 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ five NB units, 50 uA
+XRBN sbn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5.7 $ 30k over 5
+XMBD bd bd sbd VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ wide for a low VSDSAT, so the copies stay saturated with IV at 1.1 V
+XRBD VDDA sbd VSS sky130_fd_pr__res_high_po w=1.41 l=8 $ 2k, 0.1 V at 50 uA
+XMBO1 IV bd sbo1 VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ three copies of the diode, 150 uA in all
+XRBO1 VDDA sbo1 VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XMBO2 IV bd sbo2 VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=1 ad=58 as=58 pd=400.58 ps=400.58
+XRBO2 VDDA sbo2 VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XMBO3 IV bd sbo3 VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=1 ad=58 as=58 pd=400.58 ps=400.58
+XRBO3 VDDA sbo3 VSS sky130_fd_pr__res_high_po w=1.41 l=8
 
 * enable inverter
-XMENP enb EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, EN is static
-XMENN enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMENP enb EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMENN enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* replica load and VBP
-XMRD vbp vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of a load diode
-XMRB vbp vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of a load bias device
+* swing reference, VL = VDDA - VSW
+XMWN vl NB swn VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two NB units, 20 uA
+XRWN swn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=14.6
+XRW VDDA vl VSS sky130_fd_pr__res_high_po w=0.35 l=36.5 $ 37k: VSW = 0.75 V, 0.2 V above the largest lvt |VTP|
+XCW VDDA vl sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds VL to VDDA at the ring frequency
 
-* replica tail, quarter of a stage tail
-XMRTF vbp IV srf VSS sky130_fd_pr__nfet_01v8 w=28.75 l=8 nf=1 ad=8.3375 as=8.3375 pd=58.08 ps=58.08 $ fixed part, 5.75 units
-XRRTF srf VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.48 $ unit resistor over 5.75
-XMRT0 rd0 IV sr0 VSS sky130_fd_pr__nfet_01v8 w=1.25 l=8 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ bit 0, 0.25 units
-XRRT0 sr0 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=469.43 $ unit resistor over 0.25
-XMRS0 vbp TRIM0 rd0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, a few mV across it
-XMRT1 rd1 IV sr1 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=8 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ bit 1, 0.5 units
-XRRT1 sr1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=234.23 $ unit resistor over 0.5
-XMRS1 vbp TRIM1 rd1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, a few mV across it
-XMRT2 rd2 IV sr2 VSS sky130_fd_pr__nfet_01v8 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ bit 2, 1 unit
-XRRT2 sr2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=116.63 $ unit resistor over 1
-XMRS2 vbp TRIM2 rd2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, a few mV across it
-XMRT3 rd3 IV sr3 VSS sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ bit 3, 2 units
-XRRT3 sr3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=57.83 $ unit resistor over 2
-XMRS3 vbp TRIM3 rd3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch, a few mV across it
-XMRT4 rd4 IV sr4 VSS sky130_fd_pr__nfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ bit 4, 4 units
-XRRT4 sr4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=28.43 $ unit resistor over 4
-XMRS4 vbp TRIM4 rd4 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ switch, a few mV across it
+* amplifier tail reference
+XMPN pl NB spn VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRPN spn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=29.6
+XMPL pl pl VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PB-like reference, the VCO has no PB pin
 
-* stage 1 tail, the DAC
-XMT1F t1 IV s1f VSS sky130_fd_pr__nfet_01v8 w=115 l=8 nf=1 ad=33.35 as=33.35 pd=230.58 ps=230.58 $ fixed part, 23 units, m = 0.6
-XRT1F s1f VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4.14 $ unit resistor over 23
-XMT10 t1d0 IV s1b0 VSS sky130_fd_pr__nfet_01v8 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ bit 0, 1 unit
-XRT10 s1b0 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=116.63 $ unit resistor over 1
-XMS10 t1 TRIM0 t1d0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch width follows the bit weight
-XMT11 t1d1 IV s1b1 VSS sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ bit 1, 2 units
-XRT11 s1b1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=57.83 $ unit resistor over 2
-XMS11 t1 TRIM1 t1d1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch width follows the bit weight
-XMT12 t1d2 IV s1b2 VSS sky130_fd_pr__nfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ bit 2, 4 units
-XRT12 s1b2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=28.43 $ unit resistor over 4
-XMS12 t1 TRIM2 t1d2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ switch width follows the bit weight
-XMT13 t1d3 IV s1b3 VSS sky130_fd_pr__nfet_01v8 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ bit 3, 8 units
-XRT13 s1b3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=13.73 $ unit resistor over 8
-XMS13 t1 TRIM3 t1d3 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ switch width follows the bit weight
-XMT14 t1d4 IV s1b4 VSS sky130_fd_pr__nfet_01v8 w=80 l=8 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ bit 4, 16 units
-XRT14 s1b4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6.38 $ unit resistor over 16
-XMS14 t1 TRIM4 t1d4 VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ switch width follows the bit weight
-XME1 c1 EN t1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 30 mV at 140 uA, on only with EN
-XMED1 VDDA enb t1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ takes the tail while EN is low, so the tail stays saturated and IV is not kicked
+* replica, one side of a stage at full current
+XRE crep VDDA trep VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches the enable switch of a stage
+XRT trep TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IV VSS vco_dac
+XRA vrep VDDA crep VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ gate at the stage's high level, so the whole tail flows through this side
+XRLD vrep vrep VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRLB vrep vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* stage 2 tail, the DAC
-XMT2F t2 IV s2f VSS sky130_fd_pr__nfet_01v8 w=115 l=8 nf=1 ad=33.35 as=33.35 pd=230.58 ps=230.58 $ fixed part, 23 units, m = 0.6
-XRT2F s2f VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4.14 $ unit resistor over 23
-XMT20 t2d0 IV s2b0 VSS sky130_fd_pr__nfet_01v8 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ bit 0, 1 unit
-XRT20 s2b0 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=116.63 $ unit resistor over 1
-XMS20 t2 TRIM0 t2d0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch width follows the bit weight
-XMT21 t2d1 IV s2b1 VSS sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ bit 1, 2 units
-XRT21 s2b1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=57.83 $ unit resistor over 2
-XMS21 t2 TRIM1 t2d1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch width follows the bit weight
-XMT22 t2d2 IV s2b2 VSS sky130_fd_pr__nfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ bit 2, 4 units
-XRT22 s2b2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=28.43 $ unit resistor over 4
-XMS22 t2 TRIM2 t2d2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ switch width follows the bit weight
-XMT23 t2d3 IV s2b3 VSS sky130_fd_pr__nfet_01v8 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ bit 3, 8 units
-XRT23 s2b3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=13.73 $ unit resistor over 8
-XMS23 t2 TRIM3 t2d3 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ switch width follows the bit weight
-XMT24 t2d4 IV s2b4 VSS sky130_fd_pr__nfet_01v8 w=80 l=8 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ bit 4, 16 units
-XRT24 s2b4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6.38 $ unit resistor over 16
-XMS24 t2 TRIM4 t2d4 VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ switch width follows the bit weight
-XME2 c2 EN t2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 30 mV at 140 uA, on only with EN
-XMED2 VDDA enb t2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ takes the tail while EN is low, so the tail stays saturated and IV is not kicked
+* swing amplifier, VBP follows the replica's low level
+XMAT at pl VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA
+XMAP am vrep at VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PMOS pair, its inputs sit 0.75 V below VDDA
+XMAN vbp vl at VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMAD am am VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAO vbp am VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCP VDDA vbp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the replica loop, and a filter on the load gates
 
-* stage 3 tail, the DAC
-XMT3F t3 IV s3f VSS sky130_fd_pr__nfet_01v8 w=115 l=8 nf=1 ad=33.35 as=33.35 pd=230.58 ps=230.58 $ fixed part, 23 units, m = 0.6
-XRT3F s3f VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4.14 $ unit resistor over 23
-XMT30 t3d0 IV s3b0 VSS sky130_fd_pr__nfet_01v8 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ bit 0, 1 unit
-XRT30 s3b0 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=116.63 $ unit resistor over 1
-XMS30 t3 TRIM0 t3d0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch width follows the bit weight
-XMT31 t3d1 IV s3b1 VSS sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ bit 1, 2 units
-XRT31 s3b1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=57.83 $ unit resistor over 2
-XMS31 t3 TRIM1 t3d1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch width follows the bit weight
-XMT32 t3d2 IV s3b2 VSS sky130_fd_pr__nfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ bit 2, 4 units
-XRT32 s3b2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=28.43 $ unit resistor over 4
-XMS32 t3 TRIM2 t3d2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ switch width follows the bit weight
-XMT33 t3d3 IV s3b3 VSS sky130_fd_pr__nfet_01v8 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ bit 3, 8 units
-XRT33 s3b3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=13.73 $ unit resistor over 8
-XMS33 t3 TRIM3 t3d3 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ switch width follows the bit weight
-XMT34 t3d4 IV s3b4 VSS sky130_fd_pr__nfet_01v8 w=80 l=8 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ bit 4, 16 units
-XRT34 s3b4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6.38 $ unit resistor over 16
-XMS34 t3 TRIM4 t3d4 VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ switch width follows the bit weight
-XME3 c3 EN t3 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 30 mV at 140 uA, on only with EN
-XMED3 VDDA enb t3 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ takes the tail while EN is low, so the tail stays saturated and IV is not kicked
-
-* stage 1 (inputs crossed)
-XMA1 o1n o3n c1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for a low VGS, which leaves the tail its headroom at ss_cold
-XMB1 o1p o3p c1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches its partner
-XML1nD o1n o1n VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow, so overdrive sets most of the swing and the corner spread is smaller
-XML1nB o1n vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to the diode, for a symmetric I-V
-XML1pD o1p o1p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow, so overdrive sets most of the swing and the corner spread is smaller
-XML1pB o1p vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to the diode, for a symmetric I-V
-XC1 o1p o1n sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF across the outputs puts code 16 near 237 MHz at tt
+* stage 1
+XE1 c1 EN t1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ on only with EN
+XED1 VDDA enb t1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ takes the tail while EN is low, so the tail stays saturated and IV is not kicked
+XT1 t1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IV VSS vco_dac
+XA1 o1n o3n c1 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide, near weak inversion, switches fully within part of the swing at ss_cold
+XB1 o1p o3p c1 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XL1nD o1n o1n VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode half, small so the bias device carries most of the current
+XL1nB o1n vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias device, the replica sets its gate
+XL1pD o1p o1p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL1pB o1p vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC1 o1p o1n sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6 $ about 90 fF across the outputs puts code 16 near 225 MHz at tt
 
 * stage 2
-XMA2 o2n o1p c2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for a low VGS, which leaves the tail its headroom at ss_cold
-XMB2 o2p o1n c2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches its partner
-XML2nD o2n o2n VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow, so overdrive sets most of the swing and the corner spread is smaller
-XML2nB o2n vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to the diode, for a symmetric I-V
-XML2pD o2p o2p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow, so overdrive sets most of the swing and the corner spread is smaller
-XML2pB o2p vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to the diode, for a symmetric I-V
-XC2 o2p o2n sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF across the outputs puts code 16 near 237 MHz at tt
+XE2 c2 EN t2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XED2 VDDA enb t2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT2 t2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IV VSS vco_dac
+XA2 o2n o1p c2 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XB2 o2p o1n c2 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XL2nD o2n o2n VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL2nB o2n vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL2pD o2p o2p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL2pB o2p vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC2 o2p o2n sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
 
 * stage 3
-XMA3 o3n o2p c3 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for a low VGS, which leaves the tail its headroom at ss_cold
-XMB3 o3p o2n c3 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches its partner
-XML3nD o3n o3n VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow, so overdrive sets most of the swing and the corner spread is smaller
-XML3nB o3n vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to the diode, for a symmetric I-V
-XML3pD o3p o3p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow, so overdrive sets most of the swing and the corner spread is smaller
-XML3pB o3p vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to the diode, for a symmetric I-V
-XC3 o3p o3n sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF across the outputs puts code 16 near 237 MHz at tt
+XE3 c3 EN t3 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XED3 VDDA enb t3 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT3 t3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IV VSS vco_dac
+XA3 o3n o2p c3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XB3 o3p o2n c3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XL3nD o3n o3n VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL3nB o3n vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL3pD o3p o3p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL3pB o3p vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC3 o3p o3n sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
 
 * start kick
-XMK o1p enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds one side of stage 1 low while EN is low
+XMK o1p enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * differential to CMOS
-XMXA xa o3p xs VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short for speed at 400 MHz
-XMXB xb o3n xs VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches its partner
-XMXT xs NB sxt VSS sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ NB unit times 3, 30 uA
-XRXT sxt VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9.08 $ 10 kOhm, the master resistor over 3
-XMXPA xa xa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode at 15 uA
-XMXPB xb xb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode at 15 uA
-XMXPO xo xb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies side b up into the output
-XMXPM xm xa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies side a into the NMOS mirror
-XMXNM xm xm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode
-XMXNO xo xm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the output down with side a
-XMI1P xi xo VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sharpens the edge
-XMI1N xi xo VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharpens the edge
-XMI2P CKV xi VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the divider input
-XMI2N CKV xi VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the divider input
+XMXA xa o3p xs VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMXB xb o3n xs VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMXT xs NB sxt VSS sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XRXT sxt VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
+XMXPA xa xa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXPB xb xb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXPO xo xb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXPM xm xa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXNM xm xm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXNO xo xm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI1P xi xo VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI1N xi xo VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI2P CKV xi VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMI2N CKV xi VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends vco

@@ -47,6 +47,8 @@ def converter(path, case):
     if "slip_at" in case:
         # the divider edge crosses into the next period and comes back
         lag[first + case["slip_at"]] = period + 0.5e-9
+    for index, lag_ns in case.get("lag_at", {}).items():
+        lag[first + int(index)] = lag_ns * 1e-9
     divider_edges = clock_edges + lag
 
     vco_edges = []

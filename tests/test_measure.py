@@ -13,13 +13,21 @@ from wacringadc.waveform import MeasurementError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = synth.cases()
 
+# synthetic edges fall on the record's 25 ps grid
+LAG_TOLERANCE_NS = 0.03
+
+
+def near(value_ns):
+    return pytest.approx(value_ns, abs=LAG_TOLERANCE_NS)
+
 
 @pytest.fixture(scope="module")
 def records(tmp_path_factory):
     folder = tmp_path_factory.mktemp("records")
     built = {}
     for name in ("known_density", "known_density_high", "inserted_slip",
-                 "stale_modulus", "equal_ratio", "truncated"):
+                 "stale_modulus", "equal_ratio", "truncated", "known_lag",
+                 "spread_lags_low_first", "spread_lags_high_first", "early_slip"):
         built[name] = synth.converter(folder / f"{name}.dat", CASES[name])
     return built
 
@@ -75,6 +83,98 @@ def test_inserted_slip_fails_dc_measurement(records):
 def test_stale_modulus_is_counted(records):
     result = measure.converter(records["stale_modulus"], 1.8)
     assert result["cycle_slips"] >= 1
+
+
+def test_known_lag_margins(records):
+    case = CASES["known_lag"]
+    result = measure.converter(records["known_lag"], case["vdd"])
+    assert result["lag_min_ns"] == near(case["lag_ns"])
+    assert result["lag_max_ns"] == near(case["lag_ns"])
+    assert result["lag_low_margin_ns"] == near(case["expect_low_margin_ns"])
+    assert result["lag_high_margin_ns"] == near(case["expect_high_margin_ns"])
+
+
+def test_lag_figures_printed(records):
+    case = CASES["known_lag"]
+    run = run_cli("adc_sine", str(records["known_lag"]), "--vdd", "1.8")
+    assert run.returncode == 0, run.stderr
+    printed = figures(run.stdout)
+    assert printed["lag_min_ns"] == near(case["lag_ns"])
+    assert printed["lag_max_ns"] == near(case["lag_ns"])
+    assert printed["lag_low_margin_ns"] == near(case["expect_low_margin_ns"])
+    assert printed["lag_high_margin_ns"] == near(case["expect_high_margin_ns"])
+
+
+@pytest.mark.parametrize("name", ["spread_lags_low_first", "spread_lags_high_first"])
+def test_worst_lag_on_each_side(records, name):
+    case = CASES[name]
+    result = measure.converter(records[name], case["vdd"])
+    assert result["cycle_slips"] == 0
+    assert result["lag_min_ns"] == near(case["expect_min_ns"])
+    assert result["lag_max_ns"] == near(case["expect_max_ns"])
+    assert result["lag_low_margin_ns"] == near(case["expect_min_ns"] - 0.6)
+    assert result["lag_high_margin_ns"] == near(case["clock_ns"] - case["expect_max_ns"])
+
+
+def test_late_slip_leaves_no_upper_margin(records):
+    result = measure.converter(records["inserted_slip"], 1.8)
+    assert result["cycle_slips"] >= 1
+    # the edge of period 120 lands 0.5 ns into period 121
+    assert result["lag_high_margin_ns"] == near(-0.5)
+    assert result["lag_low_margin_ns"] == near(5.5 - 0.6)
+    run = run_cli("adc_sine", str(records["inserted_slip"]), "--vdd", "1.8")
+    assert figures(run.stdout)["lag_high_margin_ns"] <= 0
+
+
+def test_early_slip_leaves_no_lower_margin(records):
+    result = measure.converter(records["early_slip"], 1.8)
+    assert result["cycle_slips"] >= 1
+    assert result["lag_min_ns"] == near(-0.5)
+    assert result["lag_low_margin_ns"] <= 0
+    assert result["lag_high_margin_ns"] == near(10.0 - 5.5)
+
+
+def test_lost_edge_leaves_no_upper_margin():
+    clock = 10e-9 * np.arange(12)
+    window = measure.Window(clock[1:11])
+    # one edge 5 ns into each period, none in the period from 40 ns
+    divider = np.delete(clock[:-1] + 5e-9, 4)
+    lags, upper = measure.divider_lags(window, clock, divider, record_end=clock[-1])
+    found = measure.lag_figures(lags, upper)
+    assert found["lag_high_margin_ns"] <= 0
+    assert found["lag_low_margin_ns"] == pytest.approx(4.4)
+
+
+def test_stopped_divider_leaves_no_upper_margin():
+    clock = 10e-9 * np.arange(12)
+    window = measure.Window(clock[1:11])
+    divider = clock[:6] + 5e-9
+    lags, upper = measure.divider_lags(window, clock, divider, record_end=clock[-1] + 3e-9)
+    assert measure.lag_figures(lags, upper)["lag_high_margin_ns"] <= 0
+
+
+def test_lag_needs_the_divider_vector(records, tmp_path):
+    text = Path(records["known_lag"]).read_text().splitlines()
+    header = text[0].split()
+    column = header.index("div")
+    kept = [" ".join(field for index, field in enumerate(line.split()) if index != column)
+            for line in text]
+    path = tmp_path / "no_divider.dat"
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(MeasurementError, match="vectors missing"):
+        measure.converter(path, 1.8)
+    run = run_cli("adc_sine", str(path), "--vdd", "1.8")
+    assert run.returncode != 0
+    assert "lag" not in run.stdout
+
+
+def test_truncated_record_gives_no_lag(records, tmp_path):
+    run = run_cli("adc_sine", str(records["truncated"]), "--vdd", "1.8")
+    assert run.returncode != 0
+    assert "lag" not in run.stdout
+    run = run_cli("adc_sine", str(tmp_path / "absent.dat"), "--vdd", "1.8")
+    assert run.returncode != 0
+    assert "lag" not in run.stdout
 
 
 def test_equal_ratios_fail(records, tmp_path):

@@ -1,4 +1,4 @@
-"""Converter figures: density, VCO ratio, cycle slips, power, start-up and SNDR."""
+"""Converter figures: density, VCO ratio, cycle slips, divider lag, power, start-up and SNDR."""
 
 from dataclasses import dataclass
 
@@ -12,6 +12,9 @@ LATENCY = 1
 
 # least record after EN for a start-up bound, twice the 20 ns limit
 MIN_BOUND_NS = 40.0
+
+# lower edge of the phase detector's window: BIT must settle this long after the clock
+LAG_FLOOR_NS = 0.6
 
 
 @dataclass
@@ -83,6 +86,77 @@ def cycle_slips(window, divider_edges, vco_edges, bit_values):
         if count != 2 + bit_values[k]:
             slips += 1
     return slips
+
+
+def divider_lags(window, clock_edges, divider_edges, record_end):
+    """Lag of the divider's rising edge behind the clock's in each judged period.
+
+    Returns two arrays in seconds: every lag found, and the period length
+    minus the lag for each lag that counts against the upper window edge.
+    A period that holds exactly one divider edge gives its lag. A period
+    without exactly one is a slip, and the edge that left is kept with its
+    lag outside the window: below zero if it came early, into the period
+    before, and beyond the period if it came late or never came.
+    """
+    start = int(np.searchsorted(clock_edges, window.start))
+
+    def held(index):
+        if index < 0 or index + 1 >= len(clock_edges):
+            return None
+        inside = (divider_edges >= clock_edges[index]) & (divider_edges < clock_edges[index + 1])
+        return divider_edges[inside]
+
+    def late_into(index):
+        # 1 when the period before `index` lost its edge into it
+        before = held(index - 1)
+        return int(before is not None and len(before) == 0)
+
+    lags, upper = [], []
+    for index in range(start, start + window.periods):
+        clock = clock_edges[index]
+        period = clock_edges[index + 1] - clock
+        here = held(index)
+        before = held(index - 1)
+
+        if len(here) == 0:
+            if before is not None and len(before) - 1 - late_into(index - 1) >= 1:
+                lags.append(before[-1] - clock)
+                continue
+            later = divider_edges[divider_edges >= clock_edges[index + 1]]
+            # a divider that stopped gives at least the rest of the record
+            edge = later[0] if len(later) else record_end
+            lags.append(edge - clock)
+            upper.append(period - (edge - clock))
+            continue
+
+        rest = here
+        if len(here) >= 2 and late_into(index):
+            # the first edge is the previous period's, late
+            lags.append(here[0] - clock_edges[index - 1])
+            upper.append(clock - here[0])
+            rest = here[1:]
+        lags.append(rest[0] - clock)
+        upper.append(period - (rest[0] - clock))
+        # the next period's edges, early, or extra ones
+        for edge in rest[1:]:
+            lags.append(edge - clock_edges[index + 1])
+    return np.array(lags), np.array(upper)
+
+
+def lag_figures(lags, upper):
+    """Least and largest lag, and the distance to each window edge, in ns.
+
+    The upper margin takes each period's own length, which for a steady
+    clock is T minus the largest lag.
+    """
+    if len(lags) == 0 or len(upper) == 0:
+        raise MeasurementError("no divider edges to measure the lag from")
+    return {
+        "lag_min_ns": 1e9 * lags.min(),
+        "lag_max_ns": 1e9 * lags.max(),
+        "lag_low_margin_ns": 1e9 * lags.min() - LAG_FLOOR_NS,
+        "lag_high_margin_ns": 1e9 * upper.min(),
+    }
 
 
 def power_mw(time, power_w, window):
@@ -172,6 +246,7 @@ def converter(path, vdd, settle=50, periods=200, clock_hz=100e6, vin=None, centr
     bit_values = bits(time, wave[DOUT], window, all_edges, level)
 
     figures = {"cycle_slips": cycle_slips(window, divider_edges, vco_edges, bit_values)}
+    figures.update(lag_figures(*divider_lags(window, all_edges, divider_edges, time[-1])))
     ratio = vco_ratio(vco_edges, window)
     figures["vco_ratio"] = ratio
     if figures["cycle_slips"] == 0:
@@ -257,6 +332,8 @@ def main(argv=None):
     if "kv_from_centre_mhz_per_v" in figures:
         _print("kv_from_centre_mhz_per_v", figures["kv_from_centre_mhz_per_v"])
     _print("power_mw", figures["power_mw"])
+    for name in ("lag_min_ns", "lag_max_ns", "lag_low_margin_ns", "lag_high_margin_ns"):
+        _print(name, figures[name])
     if "density" in figures:
         _print("density", figures["density"])
         _print("density_error", figures["density_error"])

@@ -32,6 +32,34 @@ slip_at = 120
 pattern = [1, 0, 0, 1, 0, 1, 0, 0]
 stale_at = 90
 
+# the divider edge 3.7 ns behind the clock in every period
+[known_lag]
+pattern = [1, 0, 0, 1, 0, 1, 0, 0]
+lag_ns = 3.7
+expect_low_margin_ns = 3.1
+expect_high_margin_ns = 6.3
+
+# unequal lags near both window edges, the lower ones first
+[spread_lags_low_first]
+pattern = [1, 0]
+lag_ns = 5.0
+lag_at = { 20 = 1.5, 60 = 1.2, 100 = 8.4, 150 = 8.7 }
+expect_min_ns = 1.2
+expect_max_ns = 8.7
+
+# the same lags, the upper ones first
+[spread_lags_high_first]
+pattern = [1, 0]
+lag_ns = 5.0
+lag_at = { 20 = 8.7, 60 = 8.4, 100 = 1.2, 150 = 1.5 }
+expect_min_ns = 1.2
+expect_max_ns = 8.7
+
+# the divider edge of period 120 comes 0.5 ns before its clock edge
+[early_slip]
+pattern = [1, 0]
+lag_at = { 120 = -0.5 }
+
 # the same bitstream at -50 mV and +50 mV, as from a dead V-to-I
 [equal_ratio]
 pattern = [1, 0]

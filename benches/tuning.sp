@@ -1,0 +1,25 @@
+vco tuning curve through the V-to-I at the code found at zero input
+
+.include $ROOT/benches/vco_fixture.spice
+
+.save v(ckv) v(half)
+
+.include $ROOT/benches/trim_search.spice
+
+* nine DC inputs, frequency over 16 periods after the start-up
+.control
+echo "vin_v f_hz" > tuning.txt
+foreach value -0.1 -0.075 -0.05 -0.025 0 0.025 0.05 0.075 0.1
+  alterparam vin = $value
+  reset
+  tran 50p 120n
+  let above = v(ckv) - v(half)
+  meas tran tuning_period trig above val=0 rise=1 td=30n targ above val=0 rise=17 td=30n
+  let frequency = 16 / tuning_period
+  echo "$value $&frequency" >> tuning.txt
+  destroy all
+end
+rusage totcputime
+.endc
+
+.end

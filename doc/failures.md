@@ -16,16 +16,13 @@ adc_sine at tt slipped four times, and the divider lag swung over 1 to 9.8 ns of
 
 The first converter runs read kv_mhz_per_v of 107 and 98 at +50 and -50 mV (adc_dc, tt). The V-to-I had been sized for 100 uA/V on the plan's assumption of a linear VCO. See the V-to-I notes.
 
-### Lock point moved by the tuning curve (open)
+### Lock point moved by the tuning curve
 
-In the first full sign-off run, mismatch sample 4 of adc_sine at tt slipped twice at the window's upper edge, and the nominal run reached a lag of 9.93 ns. An earlier `signoff sim` of the same bench, before the VCO's base-current devices were widened, had shown no slip in its four samples. The VCO's half-slopes over +/-50 mV differ by 40% (adc_gain), so under the 100 mV sine its mean frequency falls by about 10 MHz. That is a DC term which the feed-forward does not carry, and stepping the loop equation with the measured curve puts the mean lag about 1 ns above the 5.5 ns that CP1's 22% ratio sets (5.9 to 6.0 ns in the transistor runs). Stepping the loop with other pump currents or feed-forward gains did not narrow the 8.4 ns span, so the fix lies in the VCO's linearity, not in the pumps.
+In the first cut's sign-off run, mismatch sample 4 of adc_sine at tt slipped twice at the window's upper edge, and the nominal run reached a lag of 9.93 ns. The first cut's VCO had half-slopes over +/-50 mV that differed by 40% (adc_gain), so under the 100 mV sine its mean frequency fell by about 10 MHz. That DC term is not fed forward and moved the lock point about 1 ns up. The replica-biased VCO is close to linear at tt and ff_hot, CP1's excess is now 13%, and adc_sine at tt reads a lag of 2.15 to 8.19 ns, 1.55 ns and 1.81 ns from the window's edges.
 
-### VCO centre spread against the trim range (open)
+### VCO centre spread against the trim range
 
-At code 16 the ring runs at 140 MHz at ss_cold and 432 MHz at ff_hot against 238 MHz at tt, while the DAC moves the frequency only about 20% each way, so trim reads -31% at ss_cold (code 31) and +38% at ff_hot (code 0). With replica-biased symmetric loads the frequency goes about as the square root of the tail current, and the swing follows the load's overdrive and threshold over the corners. The converter cannot lock at those corners, because the VCO ratio leaves the 2 to 3 range of the divider.
-
-A first attempt outside the project tree replaced the symmetric loads by triode loads whose swing is held at 0.44 V by a replica amplifier (plain ngspice runs of the VCO with the divider as load, schematic). Code 16 then ran at 239, 262 and 297 MHz at ss_cold, tt and ff_hot, df/dIV rose from 1.07 to 2.28 MHz/uA, and the loop's phase margin was 46 to 78 degrees. It failed start-up (21.6 ns at tt and 39.5 ns at ff_hot against 20 ns), because the ring ran near its small-signal limit, and its HD2 estimate was still about -36 dBc. It is not in the design.
-
+At code 16 the first cut's ring ran at 140 MHz at ss_cold and 432 MHz at ff_hot against 238 MHz at tt, while the DAC moved the frequency only about 20% each way. Its swing followed the load's |VTP| and overdrive. A first attempt outside the tree with triode loads held by a replica amplifier ran code 16 at 239, 262 and 297 MHz but started in 21.6 and 39.5 ns, and was dropped. The ring is now replica-feedback biased (the amplifier holds the replica's low level at VL = VDDA - VSW), its tails are the DAC and mirror the summing node directly, and the trim bench finds codes 20, 18 and 12 at tt, ss_cold and ff_hot, with the whole span from code 0 to 31 at 117 to 324 MHz (tt), 113 to 325 MHz (ss_cold) and 165 to 391 MHz (ff_hot).
 
 ## Bias, V-to-I and VCO path
 
@@ -73,6 +70,23 @@ A `foreach` over device names did not expand `$device` inside `@m...[vds]` vecto
 
 With 146 uA into the summing master at +200 mV, IV reaches 1.32 V at ss_cold and the VCO's base-current outputs (XMBO1, XMBO2) kept only 39 mV of VDS - VDSAT (v2i_dc, ss_cold). This cannot be fixed in the v2i without giving up gain. The base-current diode and its two copies went from W=80 to W=200, which lowers their VSDSAT, and v2i_dc at ss_cold now reads 86 mV on XMBO1 and 61 mV on the least device of the path (XMOP).
 
+### Differential V-to-I for the linear VCO
+
+The linear VCO needs Gm = KV I_M / f0, so the V-to-I now takes IOP as the difference of its two branches, the VINN branch turned around by a degenerated NMOS mirror. These were met while sizing it (v2i_dc and noise_path, schematic, with a stand-in summing node first):
+
+- The tail reference's NB unit had -7 mV of margin at ss_cold under a PMOS diode with 0.2 V of degeneration. 0.1 V and a W=100 diode give it 191 mV.
+- With W=800 L=4 folds the pair kept only 34 mV at +200 mV and ss_cold, since the lvt PMOS needs about 0.78 V of VSG at 45 uA. Folds of W=1000 L=2 give it 78 mV.
+- The NMOS mirror at W=200 L=4 with 0.42 V of degeneration left the turn device 17 mV at ss_cold and raised the V-to-I's HD2 to -58 dBc. W=400 L=8 with 0.35 V mends both.
+- The IFF gain did not follow the copies' width, because their degeneration sets the current. It is set by the copy resistor's length.
+- Series stacks of L=8 devices as the enlarged IREF master put 2.6 to 3.8% more current into every NB unit, since stacked devices run without DIBL. The master is two W=37.2 L=18 devices.
+- The 11 kOhm isolation resistor between the IREF pin and NB added 9.1 uV of path noise. At 0.74 kOhm it adds 2.1 uV.
+- The tails' own noise does not cancel in IOP, because Rdeg carries each tail's noise to the other side. The tails got the most degeneration the pair's sources allow, 0.16 V.
+- With Gm lowered to 125 uA/V for the measured VCO, the IFF copies carry 0.52 of their branches, about 23 uA. The charge pump's IFN diode, sized for 15 uA, then left the IFN copy 40 mV of margin at ss_cold. The diode is now W=32 over 6.5 kOhm, and the copy keeps 245 mV.
+
+### IREF master noise
+
+The 20 times larger IREF master cut its flicker noise from 21.9 to 4.4 uV, but its thermal noise stays, about 16 uV from its 30 kOhm degeneration and 10 uV from the device. The base current is 15 NB units' worth and Gm / I_M is about 1/V, so the master's relative noise reaches the input at full weight: 19.6 uV (-71.1 dBc) alone and 29.8 uV (-67.5 dBc) for the whole path at tt with the stand-in, against the -71 dBc budget. An RC filter on NB (20 MOhm and 40 pF) brings the master's share to 0.35 uV in a scratch run, at about 0.035 mm2 and a 0.4 to 0.8 ms settling time at power-up. It is not in the design, because it changes NB for every block (pending, path_noise).
+
 ## VCO
 
 ### Enable kicked IV for 200 ns
@@ -98,6 +112,37 @@ In ngspice, vectors made with `let` after a `tran` belong to that run's plot, an
 ### Trim netlist lacked the bias cell
 
 A command bench with `cell = "vco"` gets a netlist with the VCO alone, so the deck's bias instance was unknown. The scratch configuration lists `cell = ["bias", "vco"]`.
+
+### Load split and the tuning curve
+
+We sized the replica-biased stage on scratch runs of the ring with its replica loop and the divider on CKV, fed by an ideal current into IV (a design stand-in for the V-to-I) at -30, -15, 0, +15 and +30 uA around the 150 uA base current, 80 ns each. HD2 is the cubic fit's second harmonic at +/-15 uA, which is 100 mV peak at the planned 150 uA/V.
+
+| load diode / bias device W (um), pair W | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 / 6, 16 | -39.7 | | |
+| 3 / 3, 16 | -39.0 | | |
+| 2 / 4, 16 | -65.2 | -31.6 | -50.2 |
+| 3 / 4, 16 | | -36.2 | -34.2 |
+| 2 / 4, 8 | | -23.9 | -49.5 |
+| 2 / 4, 32 | -57.0 | -36.4 | -55.2 |
+| 2 / 4, 64 | | -37.2 | -55.5 |
+| 2 / 4, 16, VSW 0.92 V | | | -29.7 |
+| 2 / 4, 16, loads at L = 1 um | | -32.6 | -46.3 |
+| 0.5 / 4, 16, 30k res_high_po across each load | -39.2 | -33.4 | -41.3 |
+
+A small diode half leaves the curve compressive and a large one expansive, and the crossover moves with the corner. The replica_dc bench shows why: the diode half carries 15% of the tail current at the low level at ss_cold, 28% at tt and 36% at ff_hot, because |VTP| sits much closer to VSW when cold. The wider pair helps at ss_cold, a larger VSW and longer loads do not, and a linear resistor across the load makes every corner compressive. We kept diode 2 um, bias device 4 um and pair 32 um. The tuning bench through the real V-to-I reads HD2 of -37.2 dBc at ss_cold against the -50 dBc target and meets it at tt and ff_hot (see the pending list). The three recorded attempts at ss_cold are the load split, the pair width and the swing (VSW, load length, parallel resistor). What is left is a swing that tracks part of |VTP|, which changes the swing reference's topology and needs a review of the plan first.
+
+### Unit gates loaded IV
+
+The DAC unit was first drawn as W=5 L=8, as in the first cut. With 274 units on IV that is about 90 pF behind the summing master's 1.5 kOhm, a pole near 1 MHz, which would lag the 1 MHz test tone against the feed-forward path. The unit is now nfet_01v8_lvt W=1.25 L=2 over 77 kOhm, about 6 pF in all. lvt also keeps IV near 1 V at ss_cold with 180 uA.
+
+### Frequency wandered in the converter
+
+In the first converter runs with the new VCO, the VCO frequency at a fixed input wandered from 265 to 275 MHz over 200 ns, while the VCO alone held 252.5 +/- 0.3 MHz. NB moved by up to 20 mV, and with the base current now all of I_M, the frequency moves 1:1 with it. Two causes were found. In reset UP is low and BIT high, so CP1's source and CP2's sink stayed on VINT and their current ran through the clamp into VREF, which started the loop with VINT at 1.46 V. The pumps are now steered to their dummies while EN is low. The quantizer's preamp tail runs in its linear region with its gate on NB, so its channel charge moved NB with VINT and with the latch's kicks, and NB, now with the enlarged master's 11 pF behind about 35 kOhm, took half a microsecond to recover. With the quantizer on a separate bias block the frequency held 264.7 +/- 0.3 MHz (scratch converter run at +50 mV and code 20, tt), so the preamp tail now takes its gate from a local reference, an NB unit into an lvt PMOS diode and then a local NMOS diode, and NB sees only that NB unit's quiet drain.
+
+### Trim span trial too short
+
+The first trim bench that printed the frequencies at codes 0 and 31 failed in mismatch sample 4 at tt, because code 0 ran at about 108 MHz there and the 42 ns trial ended before its second period. The two end trials are now 60 ns long.
 
 ## Charge pump
 
@@ -135,4 +180,16 @@ With the NAND SR latch tied straight to the StrongARM nodes, BIT stayed 0 for bo
 
 ### Resolution time at ss_cold
 
-BIT settles 0.66 ns after CLKI at ss_cold when its decision reverses an earlier run of the other sign, against the 0.5 ns budget. The falling decision takes 0.51 ns. This is still open.
+BIT settled 0.66 ns after CLKI at ss_cold when its decision reversed a run of the other sign, against the 0.5 ns budget. Two things caused it. At VREF = VDDA/2 (the pump's divider), the preamp's tail ran in its linear region at ss_cold, drew 7 uA and gave a gain of 4.07. The NOR SR latch made BIT's rising edge wait for BITB and then pass a series PMOS, about 0.16 ns at ss_cold. The preamp is now an lvt pair (W=12, L=0.5) with 27k loads and a tail of three undegenerated units from a local reference, the StrongARM's tail and input pair are W=6, and each latch node drives one inverter, followed by a second inverter that drives BIT and BITB both ways with weak keepers. quantizer_tb reads 0.385 ns at ss_cold, 0.256 ns at tt and 0.190 ns at ff_hot, with a preamp gain of 8.2, 7.2 and 6.2. Over ten CKV phases in a scratch run the worst was 0.401 ns at ss_cold (open in the sense that the divider's loading of CLKI and BIT moves it by 40 ps).
+
+### Quantizer bench too light
+
+BIT had 5 fF, CLKI no load and VREF sat at 0.95 V instead of VDDA/2. With the top level's wire loads, a real charge pump on BIT and BITB, and VDDA/2, the old quantizer got 6 of 12 decisions wrong at 1 mV and ss_cold. With CLKI from an active divider, the CLKI edges differed by about 10 mV from period to period, and the old latch's decision followed that rather than its 4 mV input. The bench now has the real loads and VREF, and presets BIT's edges to the end of the record, so a wrong decision reads as a large tq_ns instead of a missing figure. The new quantizer makes no wrong decision down to 0.1 mV over ten CKV phases (scratch runs).
+
+### PMOS output gated from the latch nodes
+
+Driving BIT straight from the latch nodes through a PMOS reached 0.30 ns, but a reversing decision at 0.1 mV took 120 ps longer, a hysteresis of about 60 uV from the same Miller coupling as the NAND latch. It was not used.
+
+## Charge pump ratio
+
+CP1's source is now 1.13 times its sink (XMU1 W=22.8 over 8.8 um of res_high_po), which puts the lock point at the window's centre. 10k/1.13 (l=8.85) read 1.128 because of end resistance. cp_dc reads 1.130, 1.134 and 1.127 at tt, ss_cold and ff_hot, and a scratch sweep of VINT over VREF +/- 0.3 V stays within 1.120 to 1.138.
