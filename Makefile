@@ -27,7 +27,7 @@ signoff:
 	  signoff run $$config; \
 	done
 
-check: test signoff
+check: test layout signoff
 
 # Review runs and crossings, outside CI; their results are kept in doc/
 REVIEW := signoff sim review/review.toml

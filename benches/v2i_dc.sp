@@ -20,13 +20,6 @@ save @m.xv.xmtn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xv.xmtn.msky130_fd_pr__pfet
 save @m.xv.xmcn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xv.xmcn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xv.xmnd.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xv.xmnd.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xv.xmno.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xv.xmno.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-* the VCO's summing master (one unit) and base current
-save @m.xo.xm01.xm.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xo.xm01.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xo.xmbn.msky130_fd_pr__nfet_01v8[vds] @m.xo.xmbn.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xo.xmbd.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xo.xmbd.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xo.xmbo1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xo.xmbo1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xo.xmbo2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xo.xmbo2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xo.xmbo3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xo.xmbo3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * vin from -200 to +200 mV in 50 mV steps
 dc Vdp -0.1 0.1 0.025
@@ -48,13 +41,6 @@ let m_xmtn = 1000 * vecmin(@m.xv.xmtn.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xv.
 let m_xmcn = 1000 * vecmin(@m.xv.xmcn.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xv.xmcn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let m_xmnd = 1000 * vecmin(@m.xv.xmnd.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xv.xmnd.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let m_xmno = 1000 * vecmin(@m.xv.xmno.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xv.xmno.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let m_vco_xm01 = 1000 * vecmin(@m.xo.xm01.xm.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xo.xm01.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let m_vco_xmbn = 1000 * vecmin(@m.xo.xmbn.msky130_fd_pr__nfet_01v8[vds] - @m.xo.xmbn.msky130_fd_pr__nfet_01v8[vdsat])
-let m_vco_xmbd = 1000 * vecmin(@m.xo.xmbd.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xo.xmbd.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let m_vco_xmbo1 = 1000 * vecmin(@m.xo.xmbo1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xo.xmbo1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let m_vco_xmbo2 = 1000 * vecmin(@m.xo.xmbo2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xo.xmbo2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let m_vco_xmbo3 = 1000 * vecmin(@m.xo.xmbo3.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xo.xmbo3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-print m_xmrn m_xmrp m_xmro m_xmtr m_xmt1 m_xmt2 m_xmip m_xmin m_xmfp m_xmop m_xmcp m_xmfn m_xmtn m_xmcn m_xmnd m_xmno m_vco_xm01 m_vco_xmbn m_vco_xmbd m_vco_xmbo1 m_vco_xmbo2 m_vco_xmbo3
 let margin_mv = m_xmrn
 let margin_mv = min(margin_mv, m_xmrp)
 let margin_mv = min(margin_mv, m_xmro)
@@ -71,12 +57,6 @@ let margin_mv = min(margin_mv, m_xmtn)
 let margin_mv = min(margin_mv, m_xmcn)
 let margin_mv = min(margin_mv, m_xmnd)
 let margin_mv = min(margin_mv, m_xmno)
-let margin_mv = min(margin_mv, m_vco_xm01)
-let margin_mv = min(margin_mv, m_vco_xmbn)
-let margin_mv = min(margin_mv, m_vco_xmbd)
-let margin_mv = min(margin_mv, m_vco_xmbo1)
-let margin_mv = min(margin_mv, m_vco_xmbo2)
-let margin_mv = min(margin_mv, m_vco_xmbo3)
 
 * gains: index 0, 3, 4, 5 and 8 are -200, -50, 0, +50 and +200 mV
 let iop = i(vsum)

@@ -4,9 +4,9 @@
 * The resistor is two straight segments, as drawn, so the schematic and the
 * extracted netlist carry the same heads.
 .subckt vco_unit D G VSS
-XM D G s VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=2 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ lvt keeps IV near 1 V at ss_cold; short, so 274 gates load IV with about 6 pF
-XR1 s m VSS sky130_fd_pr__res_high_po w=0.35 l=37.6 $ 77k in all, 0.2 V at the 2.58 uA of code 16
-XR2 m VSS VSS sky130_fd_pr__res_high_po w=0.35 l=37.6
+XM D G s VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=2 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ lvt keeps IV low at ss_cold; short, so 274 gates load the mirror with about 6 pF
+XR1 s m VSS sky130_fd_pr__res_high_po w=0.35 l=22.5 $ 46k in all, 0.12 V at the 2.58 uA of code 16, all the cascode leaves
+XR2 m VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
 .ends vco_unit
 
 * 5-bit DAC: 23 fixed units and 1 to 16 switched units
@@ -88,64 +88,67 @@ XS4 T TRIM4 D4 VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=1 ad=1.9488 as=1.948
 .subckt vco IV TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN CKV NB VDDA VDDD VSS
 
 * summing master, 58 units
-XM01 IV IV VSS vco_unit
-XM02 IV IV VSS vco_unit
-XM03 IV IV VSS vco_unit
-XM04 IV IV VSS vco_unit
-XM05 IV IV VSS vco_unit
-XM06 IV IV VSS vco_unit
-XM07 IV IV VSS vco_unit
-XM08 IV IV VSS vco_unit
-XM09 IV IV VSS vco_unit
-XM10 IV IV VSS vco_unit
-XM11 IV IV VSS vco_unit
-XM12 IV IV VSS vco_unit
-XM13 IV IV VSS vco_unit
-XM14 IV IV VSS vco_unit
-XM15 IV IV VSS vco_unit
-XM16 IV IV VSS vco_unit
-XM17 IV IV VSS vco_unit
-XM18 IV IV VSS vco_unit
-XM19 IV IV VSS vco_unit
-XM20 IV IV VSS vco_unit
-XM21 IV IV VSS vco_unit
-XM22 IV IV VSS vco_unit
-XM23 IV IV VSS vco_unit
-XM24 IV IV VSS vco_unit
-XM25 IV IV VSS vco_unit
-XM26 IV IV VSS vco_unit
-XM27 IV IV VSS vco_unit
-XM28 IV IV VSS vco_unit
-XM29 IV IV VSS vco_unit
-XM30 IV IV VSS vco_unit
-XM31 IV IV VSS vco_unit
-XM32 IV IV VSS vco_unit
-XM33 IV IV VSS vco_unit
-XM34 IV IV VSS vco_unit
-XM35 IV IV VSS vco_unit
-XM36 IV IV VSS vco_unit
-XM37 IV IV VSS vco_unit
-XM38 IV IV VSS vco_unit
-XM39 IV IV VSS vco_unit
-XM40 IV IV VSS vco_unit
-XM41 IV IV VSS vco_unit
-XM42 IV IV VSS vco_unit
-XM43 IV IV VSS vco_unit
-XM44 IV IV VSS vco_unit
-XM45 IV IV VSS vco_unit
-XM46 IV IV VSS vco_unit
-XM47 IV IV VSS vco_unit
-XM48 IV IV VSS vco_unit
-XM49 IV IV VSS vco_unit
-XM50 IV IV VSS vco_unit
-XM51 IV IV VSS vco_unit
-XM52 IV IV VSS vco_unit
-XM53 IV IV VSS vco_unit
-XM54 IV IV VSS vco_unit
-XM55 IV IV VSS vco_unit
-XM56 IV IV VSS vco_unit
-XM57 IV IV VSS vco_unit
-XM58 IV IV VSS vco_unit
+* IV sits 0.15 V above the units' gates, and the tail cascodes take their gates
+* from it, so the DAC units keep about 0.4 V on their drains.
+XRX IV ivg VSS sky130_fd_pr__res_high_po w=1.41 l=4 $ about 1k, 0.15 V at 150 uA
+XM01 ivg ivg VSS vco_unit
+XM02 ivg ivg VSS vco_unit
+XM03 ivg ivg VSS vco_unit
+XM04 ivg ivg VSS vco_unit
+XM05 ivg ivg VSS vco_unit
+XM06 ivg ivg VSS vco_unit
+XM07 ivg ivg VSS vco_unit
+XM08 ivg ivg VSS vco_unit
+XM09 ivg ivg VSS vco_unit
+XM10 ivg ivg VSS vco_unit
+XM11 ivg ivg VSS vco_unit
+XM12 ivg ivg VSS vco_unit
+XM13 ivg ivg VSS vco_unit
+XM14 ivg ivg VSS vco_unit
+XM15 ivg ivg VSS vco_unit
+XM16 ivg ivg VSS vco_unit
+XM17 ivg ivg VSS vco_unit
+XM18 ivg ivg VSS vco_unit
+XM19 ivg ivg VSS vco_unit
+XM20 ivg ivg VSS vco_unit
+XM21 ivg ivg VSS vco_unit
+XM22 ivg ivg VSS vco_unit
+XM23 ivg ivg VSS vco_unit
+XM24 ivg ivg VSS vco_unit
+XM25 ivg ivg VSS vco_unit
+XM26 ivg ivg VSS vco_unit
+XM27 ivg ivg VSS vco_unit
+XM28 ivg ivg VSS vco_unit
+XM29 ivg ivg VSS vco_unit
+XM30 ivg ivg VSS vco_unit
+XM31 ivg ivg VSS vco_unit
+XM32 ivg ivg VSS vco_unit
+XM33 ivg ivg VSS vco_unit
+XM34 ivg ivg VSS vco_unit
+XM35 ivg ivg VSS vco_unit
+XM36 ivg ivg VSS vco_unit
+XM37 ivg ivg VSS vco_unit
+XM38 ivg ivg VSS vco_unit
+XM39 ivg ivg VSS vco_unit
+XM40 ivg ivg VSS vco_unit
+XM41 ivg ivg VSS vco_unit
+XM42 ivg ivg VSS vco_unit
+XM43 ivg ivg VSS vco_unit
+XM44 ivg ivg VSS vco_unit
+XM45 ivg ivg VSS vco_unit
+XM46 ivg ivg VSS vco_unit
+XM47 ivg ivg VSS vco_unit
+XM48 ivg ivg VSS vco_unit
+XM49 ivg ivg VSS vco_unit
+XM50 ivg ivg VSS vco_unit
+XM51 ivg ivg VSS vco_unit
+XM52 ivg ivg VSS vco_unit
+XM53 ivg ivg VSS vco_unit
+XM54 ivg ivg VSS vco_unit
+XM55 ivg ivg VSS vco_unit
+XM56 ivg ivg VSS vco_unit
+XM57 ivg ivg VSS vco_unit
+XM58 ivg ivg VSS vco_unit
 
 * base current, 150 uA into IV
 XMBN bd NB sbn VSS sky130_fd_pr__nfet_01v8 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ five NB units, 50 uA
@@ -175,9 +178,10 @@ XRPN spn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=29.6
 XMPL pl pl VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PB-like reference, the VCO has no PB pin
 
 * replica, one side of a stage at full current
-XRE crep VDDA trep VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches the enable switch of a stage
-XRT trep TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IV VSS vco_dac
-XRA vrep VDDA crep VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ gate at the stage's high level, so the whole tail flows through this side
+XRK mrep IV trep VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ matches a stage's cascode
+XRE crep VDDA mrep VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches the enable switch of a stage
+XRT trep TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ivg VSS vco_dac
+XRA vrep VDDA crep VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ gate at the stage's high level, so the whole tail flows through this side
 XRLD vrep vrep VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRLB vrep vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -190,57 +194,62 @@ XMAO vbp am VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58
 XCP VDDA vbp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the replica loop, and a filter on the load gates
 
 * stage 1
-XE1 c1 EN t1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ on only with EN
-XED1 VDDA enb t1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ takes the tail while EN is low, so the tail stays saturated and IV is not kicked
-XT1 t1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IV VSS vco_dac
-XA1 o1n o3n c1 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide, near weak inversion, switches fully within part of the swing at ss_cold
-XB1 o1p o3p c1 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XK1 m1 IV t1 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ cascode, keeps the DAC's rail capacitance off the pair's sources
+XE1 c1 EN m1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ on only with EN
+XED1 VDDA enb m1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ takes the tail while EN is low, so the tail stays saturated and IV is not kicked
+XT1 t1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ivg VSS vco_dac
+XA1 o1n o3n c1 VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide, near weak inversion, switches fully within part of the swing at ss_cold; lvt lifts the common source for the cascode
+XB1 o1p o3p c1 VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XL1nD o1n o1n VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode half, small so the bias device carries most of the current
 XL1nB o1n vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias device, the replica sets its gate
 XL1pD o1p o1p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL1pB o1p vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XC1 o1p o1n sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6 $ about 90 fF across the outputs puts code 16 near 225 MHz at tt
+XC1 o1p o1n sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 75 fF across the outputs puts the drawn ring near 225 MHz at code 16, tt
 
 * stage 2
-XE2 c2 EN t2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XED2 VDDA enb t2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XT2 t2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IV VSS vco_dac
-XA2 o2n o1p c2 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XB2 o2p o1n c2 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XK2 m2 IV t2 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=1 ad=58 as=58 pd=400.58 ps=400.58
+XE2 c2 EN m2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XED2 VDDA enb m2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT2 t2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ivg VSS vco_dac
+XA2 o2n o1p c2 VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XB2 o2p o1n c2 VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XL2nD o2n o2n VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL2nB o2n vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL2pD o2p o2p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL2pB o2p vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XC2 o2p o2n sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
+XC2 o2p o2n sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * stage 3
-XE3 c3 EN t3 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XED3 VDDA enb t3 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XT3 t3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IV VSS vco_dac
-XA3 o3n o2p c3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XB3 o3p o2n c3 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XK3 m3 IV t3 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=1 ad=58 as=58 pd=400.58 ps=400.58
+XE3 c3 EN m3 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XED3 VDDA enb m3 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT3 t3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ivg VSS vco_dac
+XA3 o3n o2p c3 VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XB3 o3p o2n c3 VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XL3nD o3n o3n VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL3nB o3n vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL3pD o3p o3p VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL3pB o3p vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XC3 o3p o3n sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
+XC3 o3p o3n sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * start kick
 XMK o1p enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * differential to CMOS
-XMXA xa o3p xs VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMXB xb o3n xs VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMXT xs NB sxt VSS sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XRXT sxt VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9.08
-XMXPA xa xa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXPB xb xb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXPO xo xb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXPM xm xa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXNM xm xm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMXNO xo xm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI1P xi xo VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI1N xi xo VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The mirrors' offset sets where the output crosses; with minimum devices one
+* mismatch sample held CKV high at code 16 on the drawn core.
+XMXA xa o3p xs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times the first cut's area, for matching
+XMXB xb o3n xs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMXT xs NB sxt VSS sky130_fd_pr__nfet_01v8 w=48 l=8 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ NB unit times 6, 60 uA, for 400 MHz at ss_cold
+XRXT sxt VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4.35 $ 5k, the master resistor over 6
+XMXPA xa xa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMXPB xb xb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMXPO xo xb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMXPM xm xa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMXNM xm xm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXNO xo xm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI1P xi xo VDDD VDDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMI1N xi xo VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI2P CKV xi VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMI2N CKV xi VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

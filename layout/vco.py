@@ -30,12 +30,16 @@ TAP_W = 340
 TAP_GAP = 400
 RAIL = 340
 RAIL_PITCH = 540
-# the DAC's drain rails are the ring's tail nodes: thin and far apart, to keep them light
+# DAC drain rails
 DRAIN_RAIL = 200
 DRAIN_PITCH = 900
 STRIPE = 260
 STRAP = 400
 STRAP_PITCH = 800
+# tail cascodes, fingers as tall as the room under the tail rails allows
+CASCODE_FINGERS = 8
+# unit rows, so the array stands about as tall as the mirror beside it
+ARRAY_ROWS = 10
 GAP = 600
 DOMAIN_GAP = 2000
 # other met3 keeps 1.2 um from a capacitor's bottom plate
@@ -46,6 +50,8 @@ RES_HEAD = 2080
 RES_PITCH = 830
 # precision resistors keep 0.525 um from n+ diffusion and 0.48 um from other poly
 RES_CLEAR = 700
+# room between the two banks of straps for the summing-node resistor
+RES_GAP = 3000
 
 VIAS = {
     1: ("via1", 150, "met1", 320, "met2", 320),
@@ -154,10 +160,20 @@ def cuts(canvas, layer, x1, y1, x2, y2, size=CUT, space=CUT):
             rect(canvas, layer, x, y, x + size, y + size)
 
 
+PLACED_CUTS = {}
+
+
 def via(canvas, level, x, y):
     cut, size, lower, lower_pad, upper, upper_pad = VIAS[level]
     half = size // 2
-    rect(canvas, cut, x - half, y - half, x + half, y + half)
+    # Two vias of one net that land within a cut's pitch would merge into one
+    # over-long cut (via.1a_b); their pads overlap, so the second cut is left out.
+    frame = canvas if not isinstance(canvas, db.Cell) else Canvas(canvas)
+    centre = frame.trans * db.Point(x, y)
+    placed = PLACED_CUTS.setdefault((frame.cell.cell_index(), level), [])
+    if not any(abs(centre.x - p.x) < 2 * size + 20 and abs(centre.y - p.y) < 2 * size + 20 for p in placed):
+        rect(canvas, cut, x - half, y - half, x + half, y + half)
+        placed.append(centre)
     for layer, pad in ((lower, lower_pad), (upper, upper_pad)):
         rect(canvas, layer, x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2)
 
@@ -220,8 +236,23 @@ def mos(canvas, x0, y0, w, l, gates, regions, kind="nfet", body=None, rails=None
     rect(canvas, "diff", x0, y0, x1, y0 + w)
 
     # gates and their contacts
+    # Where a device has two gate nets, each run of one net rises only from its gates farthest
+    # from the other net, and the run's pads are joined in met1, so the two nets' risers do
+    # not run side by side.
+    runs = [[0]]
+    for k in range(1, count):
+        if gates[k] == gates[k - 1]:
+            runs[-1].append(k)
+        else:
+            runs.append([k])
+
+    def distance(k):
+        return min((abs(j - k) for j, net in enumerate(gates) if net != gates[k]), default=0)
+
+    risers = {k for run in runs for k in run
+              if distance(k) == max(distance(j) for j in run)}
     pad_bottom, pad_top = y0 + w + PAD_GAP, y0 + w + PAD_GAP + PAD_H
-    pad_lefts = []
+    pad_lefts, pad_spans = [], []
     for k, net in enumerate(gates):
         gx = x0 + SD + k * pitch
         centre = gx + l // 2
@@ -241,12 +272,17 @@ def mos(canvas, x0, y0, w, l, gates, regions, kind="nfet", body=None, rails=None
         for x in mcons:
             rect(canvas, "mcon", x, pad_bottom + 80, x + CUT, pad_bottom + 80 + CUT)
         rect(canvas, "met1", mcons[0] - 60, pad_bottom + 20, mcons[-1] + CUT + 60, pad_top - 20)
-        if net in gate_rails:
+        pad_spans.append((mcons[0] - 60, mcons[-1] + CUT + 60))
+        if net in gate_rails and k in risers:
             rail_y = gate_rails[net]
             rect(canvas, "met1", centre - STRIPE // 2, pad_bottom + 20,
                  centre + STRIPE // 2, rail_y + RAIL // 2)
             via(canvas, 1, centre, rail_y)
             note(canvas, net, centre, pad_bottom + 20, rail_y + RAIL // 2, rail_y)
+    for run in runs:
+        if len(run) > 1 and not set(run) <= risers:
+            rect(canvas, "met1", pad_spans[run[0]][0], pad_bottom + 20, pad_spans[run[-1]][1],
+                 pad_top - 20)
     npc_right = max(pad_lefts) + max(l, 270) + 50
     rect(canvas, "npc", pad_lefts[0] - 50, pad_bottom - 20, npc_right, pad_top + 20)
 
@@ -390,9 +426,10 @@ class UnitGeometry:
         self.y0 = max(self.res_tops) + RES_HEAD + RES_CLEAR
         self.height = self.y0 + self.w + PAD_GAP + PAD_H + 400 + RAIL // 2
         top = min(self.res_tops) - 700
-        self.slots = {net: top - k * DRAIN_PITCH for k, net in enumerate(slots)}
-        lowest = min(self.slots.values())
-        assert lowest - DRAIN_PITCH > self.res_bottom, "too many drain rails for the unit resistor"
+        # the rails close up over a short resistor, as they must stay clear of its lower heads
+        pitch = min(DRAIN_PITCH, (top - self.res_bottom - 400) // len(slots) // 10 * 10)
+        assert pitch >= DRAIN_RAIL + 400, "too many drain rails for the unit resistor"
+        self.slots = {net: top - k * pitch for k, net in enumerate(slots)}
         second_right = self.res_x[1] + STRIPE // 2 + 140
         assert second_right < self.drain_x - STRIPE // 2, "unit resistor runs into the drain stripe"
 
@@ -409,8 +446,8 @@ def dac_unit(layout, geometry, drain=None):
         pad_top = g.y0 + g.w + PAD_GAP + PAD_H
         rect(cell, "met1", g.source_x - STRIPE // 2, g.y0 + g.w // 2, g.x0 + SD + 400, pad_top - 20)
     else:
-        mos(cell, g.x0, g.y0, g.w, g.l, ["IV"], ["source", drain], kind="nfet_lvt", body="VSS",
-            rails={"VSS": vss, drain: g.slots[drain]}, gate_rails={"IV": g.height},
+        mos(cell, g.x0, g.y0, g.w, g.l, ["gate"], ["source", drain], kind="nfet_lvt", body="VSS",
+            rails={"VSS": vss, drain: g.slots[drain]}, gate_rails={"gate": g.height},
             reach={"source": max(g.res_tops) + 1000})
     left = g.res_x[0] - g.res_w // 2
     poly_resistor(cell, left, g.res_bottom, g.res_w, g.res_lengths,
@@ -435,7 +472,15 @@ def unit_counts(circuits):
     master = drains(circuits["vco"])
     dacs = [(name, nets[0]) for name, (nets, model, _) in circuits["vco"].items()
             if model == "vco_dac"]
-    return master["IV"], dac, sorted(dacs, key=lambda item: item[1])
+    return master[unit_gate(circuits)], dac, sorted(dacs, key=lambda item: item[1])
+
+
+def unit_gate(circuits):
+    """The net on every unit's gate, which is also the summing master's drain."""
+    nets = {nets[1] for nets, model, _ in circuits["vco"].values() if model == "vco_unit"}
+    nets |= {nets[-2] for nets, model, _ in circuits["vco"].values() if model == "vco_dac"}
+    (gate,) = nets
+    return gate
 
 
 class ArrayPlan:
@@ -447,13 +492,14 @@ class ArrayPlan:
     handed out inner rows first and from the middle column outwards: the fixed units,
     then each DAC's lone unit of bit 0 with one fixed unit as near the centre as is
     left, then the bits from the heaviest down, and the summing master in the rest.
-    The fixed units fill the two inner rows, so each tail's rails run along two rows
-    rather than all six.
+    The fixed units take the middle rows, so each tail's rails run along a few rows
+    rather than all of them.
     """
 
-    def __init__(self, circuits, geometry, rows=6):
+    def __init__(self, circuits, geometry, rows=ARRAY_ROWS):
         master, dac, dacs = unit_counts(circuits)
         self.dacs = dacs
+        self.gate = unit_gate(circuits)
         bits = sorted(net for net in dac if net != "T")
         total = master + len(dacs) * sum(dac.values())
         self.rows, self.columns = rows, -(-total // rows)
@@ -502,12 +548,12 @@ class ArrayPlan:
         # the master takes what the fixed units leave of the inner rows, so no bit rail runs there
         master_pairs = master // 2
         while free()[0][0] == half[0][0] and master_pairs:
-            place("IV", "IV")
+            place(self.gate, self.gate)
             master_pairs -= 1
         for bit in bits[::-1]:
             deal(bit, dac[bit] // 2)
         for _ in range(master_pairs):
-            place("IV", "IV")
+            place(self.gate, self.gate)
         assert all(count % 2 == 0 for count in fixed.values()) and master % 2 == 0
         for r in range(rows + 2):
             for c in range(self.columns + 2):
@@ -525,17 +571,17 @@ class ArrayPlan:
     def symbol(self, net):
         if net is None:
             return "."
-        if net == "IV":
+        if net == self.gate:
             return "M"
         name, bit = net.split(".")
         index = [dac for dac, _ in self.dacs].index(name)
         return "ABCD"[index] if bit == "T" else bit[1:]
 
 
-def drain_slots(dacs, bits):
+def drain_slots(dacs, bits, gate):
     """Rails under the units, from the top: tails and the heavier bits nearest the devices."""
     return ([f"{name}.T" for name, _ in dacs]
-            + [f"{name}.{bit}" for bit in bits[::-1] for name, _ in dacs] + ["IV", "VSS"])
+            + [f"{name}.{bit}" for bit in bits[::-1] for name, _ in dacs] + [gate, "VSS"])
 
 
 def draw_array(layout, top, circuits):
@@ -543,7 +589,8 @@ def draw_array(layout, top, circuits):
     unit = Sizes(circuits["vco_unit"])
     master, dac, dacs = unit_counts(circuits)
     bits = sorted(net for net in dac if net != "T")
-    geometry = UnitGeometry(unit, drain_slots(dacs, bits))
+    gate = unit_gate(circuits)
+    geometry = UnitGeometry(unit, drain_slots(dacs, bits, gate))
     plan = ArrayPlan(circuits, geometry)
     cells = {}
 
@@ -574,21 +621,19 @@ def draw_array(layout, top, circuits):
             rails.append((net, y, x, DRAIN_RAIL))
         if flipped and any(plan.map[(r - 1, c)] or plan.map[(r, c)]
                            for c in range(plan.columns + 2)):
-            rails.append(("IV", base + geometry.height, 0, RAIL))
+            rails.append((gate, base + geometry.height, 0, RAIL))
     return rails, right, plan, geometry
 
 
 class Bank:
     """Vertical met3 straps, one a net, that the met2 rails of every row run to."""
 
-    def __init__(self, x0, nets, wide=()):
-        """Nets in wide get a free track either side, as the ring's tails do."""
+    def __init__(self, x0, nets):
         self.x = {}
         x = x0
         for net in nets:
-            pitch = 2 * STRAP_PITCH if net in wide else STRAP_PITCH
-            self.x[net] = x + pitch // 2
-            x += pitch
+            self.x[net] = x + STRAP_PITCH // 2
+            x += STRAP_PITCH
         self.right = x
         self.ys = {net: [] for net in nets}
 
@@ -622,7 +667,8 @@ def draw_switches(layout, top, circuits, y_top, x_right):
     tallest = max(dac(name)[0] for name in switches)
     y0 = min(gate_ys.values()) - RAIL // 2 - 400 - PAD_H - PAD_GAP - tallest
     bits = [dac.circuit[name][0][2] for name in switches]
-    ys = {net: y0 - 600 - k * DRAIN_PITCH for k, net in enumerate(drain_slots(dacs, bits)[:-2])}
+    slots = drain_slots(dacs, bits, None)[:-2]
+    ys = {net: y0 - 600 - k * DRAIN_PITCH for k, net in enumerate(slots)}
     ys["VSS"] = min(ys.values()) - DRAIN_PITCH
     width = sum(mos_width(dac(name)[1], 1) + GAP for name in switches) * len(dacs)
     x = x_right - width
@@ -670,7 +716,7 @@ class Channel:
 class Group:
     """Devices in one diffusion: a device alone, a common-centroid pair (ABBA), or twins (AB)."""
 
-    def __init__(self, stack, names, style="single", fingers=None):
+    def __init__(self, stack, names, style="single", fingers=None, reverse=False):
         self.names = names
         sizes = [stack.sizes(name) for name in names]
         nets = [stack.nets(name) for name in names]
@@ -698,6 +744,8 @@ class Group:
             self.gates = [gate] * 2 + [other[1]] * 4 + [gate] * 2
             self.regions = [source, drain, source, other[0], source, other[0], source, drain,
                             source]
+        if reverse:
+            self.gates, self.regions = self.gates[::-1], self.regions[::-1]
         self.w = snap(w / count)
         self.width = mos_width(self.l, len(self.gates))
 
@@ -795,34 +843,45 @@ STACK_NETS = ["VSS", "VDDA", "VDDD", "NB", "EN", "enb", "IV", "bd", "vl", "pl", 
               "vrep", "t1", "t2", "t3", "trep", "CKV"]
 
 
-def draw_stack(layout, top, circuits, x0, y_base, bank):
-    """Ring stages, replica, amplifier, references, mirror and buffer, right of the straps."""
+def draw_stack(layout, top, circuits, x0, y_base, bank, row_b_left):
+    """Ring stages, replica, amplifier, references, mirror and buffer, right of the straps.
+
+    Row B starts at row_b_left, under the bank, to leave the room under the stages to the
+    tails' cascodes.
+    """
     stack = Stack(top, circuits, bank)
     sizes = stack.sizes
 
-    def group(*names, style="single", fingers=None):
-        return Group(stack, list(names), style, fingers)
+    def group(*names, style="single", fingers=None, reverse=False):
+        return Group(stack, list(names), style, fingers, reverse)
 
     stages = []
     for k in (1, 2, 3):
         out_n, out_p = stack.nets(f"XA{k}")[0], stack.nets(f"XB{k}")[0]
         stages.append({
             "n": out_n, "p": out_p, "cap": f"XC{k}",
-            "C": [group(f"XE{k}"), group(f"XED{k}"),
+            "cascode": group(f"XK{k}", fingers=CASCODE_FINGERS),
+            "C": [group(f"XED{k}", f"XE{k}", style="twin"),
                   group(f"XA{k}", f"XB{k}", style="pair", fingers=4)],
-            "D": [group(f"XL{k}pD"), group(f"XL{k}pB", f"XL{k}nB", style="pair", fingers=2),
-                  group(f"XL{k}nD")]})
+            # each output's two drain stripes have the same neighbours
+            "D": [group(f"XL{k}pD"), group(f"XL{k}pB", f"XL{k}nB", style="twin"),
+                  group(f"XL{k}nD", reverse=True)]})
     outs = [net for stage in stages for net in (stage["n"], stage["p"])]
+
+    # start kick between its stage's pair and output straps, where that output's rail runs anyway
+    kicked = stack.nets("XMK")[0]
+    next(stage for stage in stages if kicked in (stage["n"], stage["p"]))["C"].append(group("XMK"))
     columns = [
         {"name": "amplifier", "caps": ["XCW", "XCP"],
          "C": [group("XMAD", "XMAO", style="pair", fingers=2)],
-         "D": [group("XMPL"), group("XMAT"), group("XMAP", "XMAN", style="pair", fingers=2)]},
-        {"name": "replica",
-         "C": [group("XRE"), group("XRA", fingers=4), group("XMK")],
+         "D": [group("XMPL"), group("XMAT", fingers=2),
+               group("XMAP", "XMAN", style="pair", fingers=2)]},
+        {"name": "replica", "cascode": group("XRK", fingers=CASCODE_FINGERS),
+         "C": [group("XRE"), group("XRA", fingers=4)],
          "D": [group("XRLD"), group("XRLB", fingers=2)]},
     ] + [dict(stage, name=f"stage{k + 1}") for k, stage in enumerate(stages)] + [
         {"name": "buffer", "straps": ["xa", "xb", "xm", "xo", "xi"],
-         "C": [group("XMXA", "XMXB", style="pair", fingers=2),
+         "C": [group("XMXA", "XMXB", style="twin"),
                group("XMXNM", "XMXNO", style="twin"),
                group("XMENN"), group("XMI1N"), group("XMI2N")],
          "D": [group("XMXPA", "XMXPM", style="twin"), group("XMXPB", "XMXPO", style="twin")],
@@ -857,14 +916,30 @@ def draw_stack(layout, top, circuits, x0, y_base, bank):
     k1 = Channel(["VSS", "bd", "vl", "pl", "xs"], y_top=res_top - 700)
     assert k1.bottom > k0.top + 400
     y_b = res_top + RES_HEAD + RES_CLEAR
-    k2 = Channel(["NB", None, "t1", None, "t2", None, "t3", None, "trep", None, "xs", "CKV", "xi",
-                  "xo", "xm", "xb", "xa", "vbp", "am", "vrep", "crep", "enb", "VDDA", "VSS",
-                  [f"c{k}" for k in (1, 2, 3)], [s["n"] for s in stages], [s["p"] for s in stages]],
+    cascaded = [column for column in columns if "cascode" in column]
+    cascodes = [column["cascode"] for column in cascaded]
+    sources = [stack.nets(g.names[0])[2] for g in cascodes]
+    ring_drains = [stack.nets(column["cascode"].names[0])[0] for column in cascaded
+                   if "n" in column]
+    drains = [ring_drains] + [stack.nets(g.names[0])[0] for g in cascodes
+                              if stack.nets(g.names[0])[0] not in ring_drains]
+    commons = [stack.nets(column["C"][0].names[-1])[0] for column in cascaded]
+    # a free slot above each tail, as the tails' met4 links to the array sit on these rails
+    tails = [slot for net in sources for slot in (net, None)]
+    k2 = Channel(["NB"] + drains + tails + ["xs", "CKV", "xi", "xo", "xm", "xb", "xa", "vbp", "am",
+                                            "vrep", "enb", "VDDA", "VSS", commons,
+                                            [s["n"] for s in stages], [s["p"] for s in stages]],
                  y_bottom=y_b + max(g.w for g in row_b) + PAD_GAP + PAD_H + 400)
+    # the cascodes hang upside down under the channel, so their drains are one slot away
+    y_k = k2.bottom - 400 - max(g.w for g in cascodes)
+    k8 = Channel([stack.nets(cascodes[0].names[0])[1]], y_top=y_k - PAD_GAP - PAD_H - 400)
+    assert k8.bottom > y_b + 400, "no room for the cascodes over row B"
     y_c = k2.top + 400
     row_c = [g for column in columns for g in column["C"]]
-    # a free slot either side of every ring output, which spans the whole row
-    spaced = [slot for net in outs for slot in (None, net)] + [None]
+    # a free slot either side of every ring output, and a stage's two outputs three rails
+    # apart, as they swing in opposite ways
+    ordered = [stage["n"] for stage in stages] + [stage["p"] for stage in stages]
+    spaced = [slot for net in ordered for slot in (None, net)] + [None]
     k3 = Channel(["VDDA", "enb", "am", "xm", "EN"] + spaced
                  + ["xo", "xi", "vbp", "pl", "vrep", "vl", "xa", "xb"],
                  y_bottom=y_c + max(g.w for g in row_c) + PAD_GAP + PAD_H + 400)
@@ -889,15 +964,18 @@ def draw_stack(layout, top, circuits, x0, y_base, bank):
     caps = []
     extra_strap_ys = {}
     row_e_right = x0 - CAP_CLEAR
-    for column in columns:
-        start = x
+
+    def pair_centre(column, c_x):
+        pair = column["C"][1]
+        return c_x[1] + TAP_W + TAP_GAP + (pair.width - TAP_W - TAP_GAP) // 2
+
+    def arrange(column, start):
+        """Left edges of the column's groups in rows C and D, and of its p-channel inverters."""
         c_x, c_end = positions(column["C"], start)
         d_x, d_end = positions(column["D"], start)
         if "n" in column:
             # loads centred on the pair, so their diode gates clear the pair's input risers
-            pair_x, pair = c_x[-1], column["C"][-1]
-            pair_centre = pair_x + TAP_W + TAP_GAP + (pair.width - TAP_W - TAP_GAP) // 2
-            shift = pair_centre - (start + d_end - GAP) // 2
+            shift = pair_centre(column, c_x) - (start + d_end - GAP) // 2
             if shift >= 0:
                 d_x, d_end = [x + shift for x in d_x], d_end + shift
             else:
@@ -911,24 +989,48 @@ def draw_stack(layout, top, circuits, x0, y_base, bank):
                 c_x = c_x[:-partners] + [x + lag for x in c_x[-partners:]]
                 c_end += lag
             v_x = c_x[-partners:]
+        return c_x, c_end, d_x, max(d_end, c_end if v_x else d_end), v_x
+
+    # every stage as wide as the widest, so the three are drawn alike
+    stage_width = 0
+    for column in columns:
+        if "n" in column:
+            _, c_end, _, d_end, _ = arrange(column, 0)
+            stage_width = max(stage_width, c_end, d_end)
+
+    # a stage's output straps run over its pair, and its capacitor's bottom plate sits on the
+    # first, so the stage is moved right until that plate clears the met3 on its left
+    strap_gap = CAP_CLEAR + 900
+    feeds = {}
+    for column in columns:
+        start = x
+        if "n" in column:
+            cap_w = sizes(column["cap"])[0]
+            strap_n = pair_centre(column, arrange(column, start)[0]) - strap_gap // 2
+            plate_left = strap_n + 300 - cap_w
+            start += max(0, row_e_right + CAP_CLEAR - plate_left)
+        c_x, c_end, d_x, d_end, v_x = arrange(column, start)
         for g, gx in zip(column["C"], c_x):
             stack.place(g, gx, y_c, k2, k3)
         for g, gx in zip(column["D"], d_x):
             wells["VDDA"].append((gx, stack.place(g, gx, y_d, k4, k3, flipped=True)))
         for g, gx in zip(column.get("VDDD", []), v_x):
             wells["VDDD"].append((gx, stack.place(g, gx, y_d, k4, k3, flipped=True)))
-        column["C_end"], column["D_end"] = c_end, max(d_end, c_end if v_x else d_end)
-        end = max(column["C_end"], column["D_end"]) + 200
+        if "cascode" in column:
+            first = column["C"][0]
+            drain = stack.nets(column["cascode"].names[0])[0]
+            feeds[column["name"]] = (c_x[0] + TAP_W + TAP_GAP + SD // 2
+                                     + first.regions.index(drain) * (SD + first.l))
+        end = max(c_end, d_end) + 200
         if "n" in column:
-            # output straps right of the devices; the capacitor's bottom plate sits on the first
             cap_w, cap_l, _ = sizes(column["cap"])
-            strap_n = max(end + STRAP_PITCH, row_e_right + CAP_CLEAR + 700 + cap_w - 500)
-            strap_p = strap_n + CAP_CLEAR + 900
+            strap_n = pair_centre(column, c_x) - strap_gap // 2
+            strap_p = strap_n + strap_gap
             stack.straps[column["n"]] = strap_n
             stack.straps[column["p"]] = strap_p
             caps.append((column["cap"], strap_n + 500 - cap_w, cap_w, cap_l, strap_n, strap_p))
             row_e_right = strap_p + STRAP // 2
-            end = strap_p + STRAP_PITCH
+            end = max(start + stage_width, strap_p + STRAP_PITCH) + 200
         for k, net in enumerate(column.get("straps", [])):
             stack.straps[net] = end + STRAP_PITCH // 2 + k * STRAP_PITCH
         end += len(column.get("straps", [])) * STRAP_PITCH
@@ -938,13 +1040,25 @@ def draw_stack(layout, top, circuits, x0, y_base, bank):
             caps.append((name, cx, cap_w, cap_l, None, None))
             row_e_right = cx + cap_w + CAP_CLEAR + 600
             cx = row_e_right + CAP_CLEAR + 200
-        column["start"], column["end"] = start, end
         x = end + GAP
 
-    # the ring's cross-coupling rails run the whole row, so every stage sees the same wire
-    first_stage = next(column for column in columns if "n" in column)
+    # cascodes under their stages, each with its tap just clear of the switches' shared source
+    # stripe, which its drains meet in the channel; the replica's goes after the last stage's,
+    # as row B takes the room under the replica
+    cascode_spans = []
+    for column in sorted(cascaded, key=lambda column: "n" not in column):
+        g = column["cascode"]
+        gx = feeds[column["name"]] + VIAS[1][3] + 140 - TAP_W // 2
+        if cascode_spans:
+            gx = max(gx, cascode_spans[-1][1] + GAP)
+        cascode_spans.append((gx, stack.place(g, gx, y_k, k2, k8, flipped=True)))
+
+    # the ring's cross-coupling rails all span every gate and strap on them, so each stage
+    # sees the same wire
+    ends = [x for net, x, _, _, y in stack.runs if net in outs and y == k3[net]]
+    ends += [stack.straps[net] for net in outs]
     for net in outs:
-        stack.extend(net, k3[net], first_stage["start"], columns[-1]["end"])
+        stack.extend(net, k3[net], min(ends), max(ends))
 
     # n-wells, one a supply
     for net, spans in wells.items():
@@ -954,7 +1068,7 @@ def draw_stack(layout, top, circuits, x0, y_base, bank):
     # current sources on their resistors: row B, and the mirror's wide devices above the rest
     for groups, y0, res_top_y, ends, sd, gates in ((row_b, y_b, res_top, k0, k1, k2),
                                                    (strips, y_s, strip_res_top, k6, k7, k5)):
-        x = x0
+        x = x0 if groups is strips else row_b_left
         for g in groups:
             name = g.names[0]
             source_x = x + TAP_W + TAP_GAP + SD // 2
@@ -970,6 +1084,9 @@ def draw_stack(layout, top, circuits, x0, y_base, bank):
                                    [(None, None, top_net), ("rail", ends[bottom_net], bottom_net)])
                     reach[top_net] = res_top_y + 1000
             right = stack.place(g, x, y0, sd, gates, reach=reach)
+            if groups is row_b:
+                assert all(x > span[1] + GAP or right + GAP < span[0] for span in cascode_spans), \
+                    f"{name} runs into a cascode"
             x = right + GAP + 1500
     rect(top, "nwell", x0 - 180, y_s - 180, right + 180, y_s + strip_w + 180)
 
@@ -1020,7 +1137,8 @@ PORTS = ["IV", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "EN", "CKV", "NB", "
 
 
 def core(layout):
-    """The whole VCO: unit array, bit switches under it, two banks of straps, then the rows."""
+    """The whole VCO: unit array, bit switches under it, two banks of straps with the
+    summing-node resistor between them, then the rows."""
     circuits = read_schematic()
     top = layout.create_cell("vco")
     rails, array_right, plan, geometry = draw_array(layout, top, circuits)
@@ -1028,15 +1146,16 @@ def core(layout):
     _, dac, dacs = unit_counts(circuits)
     bits = sorted(net for net in dac if net != "T")
     tail = {f"{name}.T": net for name, net in dacs}
-    shared = ["VSS", "IV"] + [net for _, net in dacs]
-    left_nets = shared + [f"TRIM{k}" for k in range(len(bits))]
+    shared = ["VSS"] + [net for _, net in dacs]
+    gate = unit_gate(circuits)
+    left_nets = shared + [gate] + [f"TRIM{k}" for k in range(len(bits))]
     left_nets += [f"{name}.{bit}" for name, _ in dacs for bit in bits]
-    tails = set(left_nets) - set(PORTS)
-    left = Bank(array_right + 1000, left_nets, wide=tails)
+    left = Bank(array_right + 1000, left_nets)
     for net, y, x, width in rails + switch_rails:
         left.rail(top, tail.get(net, net), y, x, width)
-    right = Bank(left.right + 1000, STACK_NETS)
-    _, stack_top = draw_stack(layout, top, circuits, right.right + 1500, bottom, right)
+    right = Bank(left.right + RES_GAP, STACK_NETS)
+    _, stack_top = draw_stack(layout, top, circuits, right.right + 1500, bottom, right,
+                              left.right + 600)
 
     # met4 links between the banks, each at its net's lowest rail in the rows, so the
     # tails need no strap of their own on the right
@@ -1046,6 +1165,30 @@ def core(layout):
         for bank in (left, right):
             via(top, 3, bank.x[net], y)
             bank.mark(net, y)
+
+    # summing-node resistor between the banks, level with the array's middle
+    resistor = next(name for name, (nets, model, _) in circuits["vco"].items()
+                    if "res_high_po" in model and gate in nets)
+    outer, inner = circuits["vco"][resistor][0][:2]
+    if outer == gate:
+        outer, inner = inner, outer
+    w, l, _ = Sizes(circuits["vco"])(resistor)
+    middle = (plan.rows + 2) * geometry.height // 2
+    ends = {inner: middle + l // 2 + RES_HEAD // 2, outer: middle - l // 2 - RES_HEAD // 2}
+    centre = left.right + RES_GAP // 2
+    poly_resistor(top, centre - w // 2, middle - l // 2, w, [l],
+                  [("rail", ends[inner]), ("rail", ends[outer])])
+    for net, bank in ((inner, left), (outer, right)):
+        y = ends[net]
+        assert all(abs(y - min(right.ys[other])) > 1000 for other in shared), "met4 links meet"
+        via(top, 2, centre, y)
+        rect(top, "met3", centre - 250, y - 250, centre + 250, y + 250)
+        via(top, 3, centre, y)
+        rect(top, "met4", min(centre, bank.x[net]) - 200, y - 200,
+             max(centre, bank.x[net]) + 200, y + 200)
+        via(top, 3, bank.x[net], y)
+        bank.mark(net, y)
+
     pin_y = max(stack_top, (plan.rows + 2) * geometry.height) + 1500
     for net in PORTS:
         bank = left if net.startswith("TRIM") else right
