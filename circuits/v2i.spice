@@ -30,8 +30,9 @@ XRT2 ts2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=14.23
 * leave no room for the tails at ss_cold.
 XMIP dp VINP sp VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=4 nf=1 ad=87 as=87 pd=600.58 ps=600.58
 XMIN dn VINN sn VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=4 nf=1 ad=87 as=87 pd=600.58 ps=600.58
-* 9.2k: with 2/gm and the body effect, Gm is 150 uA/V (v2i_dc, tt, schematic)
-XRDG sp sn VSS sky130_fd_pr__res_high_po w=1.41 l=48.3
+* 12.3k: with 2/gm and the body effect, Gm is 118 uA/V, which with the
+* measured VCO gives KV near 255 MHz/V (v2i_dc and adc_gain, tt)
+XRDG sp sn VSS sky130_fd_pr__res_high_po w=1.41 l=51.8
 
 * fold, VINP side
 * W=1000 L=2 for a low VSG, which sets the pair's drain at ss_cold
@@ -41,9 +42,10 @@ XMFP dp dp fsp VDDA sky130_fd_pr__pfet_01v8_lvt w=1000 l=2 nf=1 ad=290 as=290 pd
 * IOP source
 XROP osp VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=15.2
 XMOP IOP dp osp VDDA sky130_fd_pr__pfet_01v8_lvt w=1000 l=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58
-* IFP copy, 0.4 of the branch
-* The resistor is 0.7% longer than 1/0.4 of the fold's, which brings
-* IFP - IFN to 0.400 of the change in IOP (v2i_dc, tt, schematic).
+* IFP copy, 0.52 of the branch
+* IFF = 2 I2 KV / fCLK per volt, 0.52 of the change in IOP at KV = 255 MHz/V.
+* The copy resistor's length sets it, since the degeneration sets the current
+* (v2i_dc reads 0.520 at tt).
 XRCP csp VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=30.69
 XMCP IFP dp csp VDDA sky130_fd_pr__pfet_01v8_lvt w=526 l=2 nf=1 ad=152.54 as=152.54 pd=1052.58 ps=1052.58
 
@@ -53,7 +55,7 @@ XMFN dn dn fsn VDDA sky130_fd_pr__pfet_01v8_lvt w=1000 l=2 nf=1 ad=290 as=290 pd
 * turn into the NMOS mirror
 XRTN tsn VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=15.2
 XMTN nd dn tsn VDDA sky130_fd_pr__pfet_01v8_lvt w=1000 l=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58
-* IFN copy, 0.4 of the branch
+* IFN copy, 0.52 of the branch
 XRCN csn VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=30.69
 XMCN IFN dn csn VDDA sky130_fd_pr__pfet_01v8_lvt w=526 l=2 nf=1 ad=152.54 as=152.54 pd=1052.58 ps=1052.58
 

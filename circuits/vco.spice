@@ -248,8 +248,14 @@ XMXPO xo xb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=1 ad=1.16 as=1.16
 XMXPM xm xa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMXNM xm xm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMXNO xo xm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI1P xi xo VDDD VDDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMI1N xi xo VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* first inverter, AC coupled and biased at its own threshold
+* xo crosses wherever the mirrors' offset puts it, and at 340 MHz it no longer
+* swings to the rails, so a DC-coupled inverter missed edges in two mismatch
+* samples. The feedback resistor holds the inverter at its threshold.
+XCC xo xin sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, passes 100 MHz and up
+XRF xi xin VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k, with XCC a corner near 16 MHz
+XMI1P xi xin VDDD VDDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMI1N xi xin VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI2P CKV xi VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMI2N CKV xi VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -880,12 +880,15 @@ def draw_stack(layout, top, circuits, x0, y_base, bank, row_b_left):
          "C": [group("XRE"), group("XRA", fingers=4)],
          "D": [group("XRLD"), group("XRLB", fingers=2)]},
     ] + [dict(stage, name=f"stage{k + 1}") for k, stage in enumerate(stages)] + [
-        {"name": "buffer", "straps": ["xa", "xb", "xm", "xo", "xi"],
+        # The first inverter goes last, next to the strap of its input xin, which is high
+        # impedance, so xin stays clear of the CKV inverter and of the ring.
+        {"name": "buffer", "straps": ["xin", "xi", "xa", "xb", "xm", "xo"],
+         "coupling": ("XCC", "XRF"),
          "C": [group("XMXA", "XMXB", style="twin"),
                group("XMXNM", "XMXNO", style="twin"),
-               group("XMENN"), group("XMI1N"), group("XMI2N")],
+               group("XMENN"), group("XMI2N"), group("XMI1N")],
          "D": [group("XMXPA", "XMXPM", style="twin"), group("XMXPB", "XMXPO", style="twin")],
-         "VDDD": [group("XMENP"), group("XMI1P"), group("XMI2P")]},
+         "VDDD": [group("XMENP"), group("XMI2P"), group("XMI1P")]},
     ]
     row_b = [group("XMWN"), group("XMPN"), group("XMXT"), group("XMBN")]
     strips = [group(name) for name in ("XMBO1", "XMBD", "XMBO2", "XMBO3")]
@@ -941,13 +944,13 @@ def draw_stack(layout, top, circuits, x0, y_base, bank, row_b_left):
     ordered = [stage["n"] for stage in stages] + [stage["p"] for stage in stages]
     spaced = [slot for net in ordered for slot in (None, net)] + [None]
     k3 = Channel(["VDDA", "enb", "am", "xm", "EN"] + spaced
-                 + ["xo", "xi", "vbp", "pl", "vrep", "vl", "xa", "xb"],
+                 + ["xo", "xi", "vbp", "pl", "vrep", "vl", "xa", "xb", "xin"],
                  y_bottom=y_c + max(g.w for g in row_c) + PAD_GAP + PAD_H + 400)
     y_d = k3.top + 400 + PAD_H + PAD_GAP
     row_d = [g for column in columns for g in column["D"] + column.get("VDDD", [])]
     d_top = y_d + max(g.w for g in row_d)
     k4 = Channel(["VDDA", "VDDD", [s["n"] for s in stages], [s["p"] for s in stages], "vrep", "at",
-                  "am", "vbp", "pl", "xa", "xb", "xm", "xo", "xi", "CKV", "enb", "vl"],
+                  "am", "vbp", "pl", "xa", "xb", "xm", "xo", "xi", "CKV", "enb", "vl", "xin"],
                  y_bottom=d_top + 180 + 600)
     y_e = k4.top + CAP_CLEAR + 600
     caps_top = y_e + max(sizes(name)[1] for name in sizes.circuit if "cap_mim" in sizes.model(name))
@@ -963,6 +966,7 @@ def draw_stack(layout, top, circuits, x0, y_base, bank, row_b_left):
     wells = {"VDDA": [], "VDDD": []}
     caps = []
     extra_strap_ys = {}
+    feedbacks = []
     row_e_right = x0 - CAP_CLEAR
 
     def pair_centre(column, c_x):
@@ -1031,9 +1035,21 @@ def draw_stack(layout, top, circuits, x0, y_base, bank, row_b_left):
             caps.append((column["cap"], strap_n + 500 - cap_w, cap_w, cap_l, strap_n, strap_p))
             row_e_right = strap_p + STRAP // 2
             end = max(start + stage_width, strap_p + STRAP_PITCH) + 200
+        # the coupling capacitor's plate sits on the first strap and its feedback resistor
+        # runs up beside it, so the next strap keeps the plate's clearance
+        strap_x = end + STRAP_PITCH // 2
         for k, net in enumerate(column.get("straps", [])):
-            stack.straps[net] = end + STRAP_PITCH // 2 + k * STRAP_PITCH
-        end += len(column.get("straps", [])) * STRAP_PITCH
+            stack.straps[net] = strap_x
+            strap_x += 3 * STRAP_PITCH if "coupling" in column and k == 0 else STRAP_PITCH
+        end = strap_x - STRAP_PITCH // 2
+        if "coupling" in column:
+            cap, feedback = column["coupling"]
+            plate_bottom, plate_top = stack.nets(cap)[1], stack.nets(cap)[0]
+            cap_w, cap_l, _ = sizes(cap)
+            strap_bottom = stack.straps[plate_bottom]
+            caps.append((cap, strap_bottom + 500 - cap_w, cap_w, cap_l, strap_bottom,
+                         stack.straps[plate_top]))
+            feedbacks.append((feedback, strap_bottom + 3 * STRAP_PITCH // 2))
         cx = max(start, row_e_right + CAP_CLEAR) + 200
         for name in column.get("caps", []):
             cap_w, cap_l, _ = sizes(name)
@@ -1117,6 +1133,14 @@ def draw_stack(layout, top, circuits, x0, y_base, bank, row_b_left):
             stack.extend(plate_top, k4[plate_top], out_x)
             stack.met3.append((plate_top, out_x - STRAP // 2, k4[plate_top] - 200,
                                out_x + STRAP // 2, tab_y + 200))
+
+    # feedback resistor from the gate rail up past the capacitor, its far end on the output strap
+    for name, centre in feedbacks:
+        far, near = stack.nets(name)[:2]
+        _, length, _ = sizes(name)
+        top_y = k4.top + 300 + RES_HEAD + length
+        stack.resistor(name, centre, top_y, [("rail", top_y + RES_HEAD // 2, far),
+                                             ("rail", k4[near], near)])
 
     drawn = stack.rails()
     stack.local_straps(extra_strap_ys)
