@@ -30,9 +30,9 @@ XRT2 ts2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=14.23
 * leave no room for the tails at ss_cold.
 XMIP dp VINP sp VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=4 nf=1 ad=87 as=87 pd=600.58 ps=600.58
 XMIN dn VINN sn VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=4 nf=1 ad=87 as=87 pd=600.58 ps=600.58
-* 12.3k: with 2/gm and the body effect, Gm is 118 uA/V, which with the
-* measured VCO gives KV near 255 MHz/V (v2i_dc and adc_gain, tt)
-XRDG sp sn VSS sky130_fd_pr__res_high_po w=1.41 l=51.8
+* 14.3k: with 2/gm and the body effect, Gm is 104 uA/V (v2i_dc, tt), which
+* with the drawn VCO's slope gives KV near 250 MHz/V
+XRDG sp sn VSS sky130_fd_pr__res_high_po w=1.41 l=59.9
 
 * fold, VINP side
 * W=1000 L=2 for a low VSG, which sets the pair's drain at ss_cold
@@ -42,11 +42,11 @@ XMFP dp dp fsp VDDA sky130_fd_pr__pfet_01v8_lvt w=1000 l=2 nf=1 ad=290 as=290 pd
 * IOP source
 XROP osp VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=15.2
 XMOP IOP dp osp VDDA sky130_fd_pr__pfet_01v8_lvt w=1000 l=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58
-* IFP copy, 0.52 of the branch
-* IFF = 2 I2 KV / fCLK per volt, 0.52 of the change in IOP at KV = 255 MHz/V.
+* IFP copy, 0.57 of the branch
+* IFF = 2 I2 KV / fCLK per volt, 0.575 of the change in IOP at 250 MHz/V.
 * The copy resistor's length sets it, since the degeneration sets the current
-* (v2i_dc reads 0.520 at tt).
-XRCP csp VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=30.69
+* (v2i_dc reads 0.570 at tt).
+XRCP csp VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=27.66
 XMCP IFP dp csp VDDA sky130_fd_pr__pfet_01v8_lvt w=526 l=2 nf=1 ad=152.54 as=152.54 pd=1052.58 ps=1052.58
 
 * fold, VINN side
@@ -55,8 +55,8 @@ XMFN dn dn fsn VDDA sky130_fd_pr__pfet_01v8_lvt w=1000 l=2 nf=1 ad=290 as=290 pd
 * turn into the NMOS mirror
 XRTN tsn VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=15.2
 XMTN nd dn tsn VDDA sky130_fd_pr__pfet_01v8_lvt w=1000 l=2 nf=1 ad=290 as=290 pd=2000.58 ps=2000.58
-* IFN copy, 0.52 of the branch
-XRCN csn VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=30.69
+* IFN copy, 0.57 of the branch
+XRCN csn VDDA VSS sky130_fd_pr__res_high_po w=1.41 l=27.66
 XMCN IFN dn csn VDDA sky130_fd_pr__pfet_01v8_lvt w=526 l=2 nf=1 ad=152.54 as=152.54 pd=1052.58 ps=1052.58
 
 * NMOS mirror, sinks the VINN branch from IOP
