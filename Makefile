@@ -53,7 +53,7 @@ review-r5:
 # both halves of the replica's load at the low level
 review-r7:
 	mkdir -p build/review
-	for corner in ss_cold ff_hot; do $(REVIEW) replica_dc --corner $$corner; done 2>&1 | tee build/review/r7.log
+	for corner in ss_cold ff_hot; do $(REVIEW) replica_dc --corner $$corner --schematic; done 2>&1 | tee build/review/r7.log
 
 crossings:
 	mkdir -p build/review
