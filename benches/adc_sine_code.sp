@@ -14,8 +14,8 @@ Voffset offset 0 {code_offset}
 * the search leaves its code in best
 .control
 op
-let shifted = best + v(offset)
-echo "code moved from $&best to $&shifted"
+let shifted = const.best + v(offset)
+echo "code moved from $&const.best to $&shifted"
 alterparam code = $&shifted
 destroy all
 .endc

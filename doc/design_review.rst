@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before circuit work (D0 to D8), and a second review of the plan and the specification added R1 to R4. Each finding is a case that the reviewers worked by hand or by stepping the loop equation. The table keeps the case, its severity, the fix, the test or run that covers it, and whether that run has been made. Figures are from schematic simulations through ``signoff sim`` unless the row says otherwise.
+The plan was reviewed before circuit work (D0 to D8), and the project's own second review added R1 to R4. The VCO was then revised to replica-feedback bias, and a reviewer with only the specification, the revised plan and the first cut's figures added R5 to R9. The transistor design departed from that plan in five points (a full-current replica, tail cascodes behind the drawn DAC with IV lifted over the unit gates, the pumps held on their dummies while EN is low, the quantizer's local tail reference, and the V-to-I's gain set against the measured VCO). A reviewer who had only the specification and a description of those changes worked cases through them by hand and found V1 to V9.
+
+The table keeps the case, its severity, the fix, the test or run that covers it, and what that run showed. Figures are from ``signoff sim`` design runs unless the row says otherwise; the datasheet has the sign-off run's figures.
 
 .. list-table::
    :header-rows: 1
@@ -16,39 +18,39 @@ The plan was reviewed before circuit work (D0 to D8), and a second review of the
    * - D0
      - The loop without feed-forward needs 10 ns or more of phase span for the 1 MHz, 100 mV sine, the whole window.
      - blocks a row
-     - IFF, the input fed forward into the second integrator. Its gain is set from the measured KV (0.255 of the V-to-I's swing), because the VCO is not linear in current.
-     - adc_sine at every corner, no_slip_mismatch
-     - Run at tt: 0 slips, with the lag reaching 9.93 ns. Mismatch sample 4 slips twice at the upper edge, because the tuning curve's curvature moves the lock point (pending). Fails at ss_cold and ff_hot, where the VCO cannot be trimmed to 250 MHz (pending).
+     - IFF, the input fed forward into the second integrator, at 2 I2 KV / fCLK per volt (0.57 of the V-to-I's output change at 250 MHz/V).
+     - adc_sine at every corner, no_slip_mismatch, lag margin rows
+     - Run (design runs on the replica-biased VCO, schematic): 0 slips at tt, ss_cold and ff_hot, lag 2.2 to 8.2 ns at tt. The sign-off run on the extracted VCO is recorded in the datasheet.
    * - D1
      - A pfet_01v8 fold diode leaves the V-to-I's drain below its source at ss_cold.
      - blocks a row
-     - lvt folds and loads. The V-to-I's tails copy a local replica with 60 mV of degeneration, and the VCO's base-current devices are W=200.
-     - headroom row (v2i_dc, least VDS - VDSAT over -200 to +200 mV, at least 50 mV); input_gain row for KV
-     - Run: 182 mV at tt, 61 mV at ss_cold, 201 mV at ff_hot. KV against tt is not within 20% at the corners (176 and 485 MHz/V at codes 31 and 0, adc_gain), because the VCO's centre moves. Open, pending under input_gain.
+     - lvt folds and loads, lvt input pair, tails from a local replica.
+     - headroom row (v2i_dc); vco_headroom (review, schematic) for the summing master and base current
+     - Run: 125 mV at tt, 75 mV at ss_cold, 173 mV at ff_hot (v2i_dc, design runs), at least 89 mV at every crossing. The VCO side keeps 126 mV at ss_cold (vco_headroom, schematic, before IV was lifted by 0.15 V; the base-current copies had 299 mV).
    * - D2
      - Thermal and flicker noise of the input-to-tail path limit SNDR to 49 to 55 dB.
      - blocks a row
-     - Five devices in the path, long and degenerated, I_M = 100 uA.
-     - noise_path (.noise of bias, V-to-I, summing master and one tail, 1.5 to 100 kHz) and resistor_noise row
-     - Run at tt: 18.5 uV rms, -71.6 dBc against the 100 mV tone. res_high_po noise matches 4kTR (ratio 1.00). The degeneration is 60 to 120 mV in the V-to-I, not 0.3 V, for headroom. ff_hot not run. The model that takes this figure is not built.
+     - Few devices in the path, long and degenerated.
+     - noise_path and resistor_noise row
+     - Run (make review-r5): -64.6 dBc at tt and -64.4 dBc at ff_hot against the -71 dBc budget, 41.8 uV rms input-referred. Open (pending, path_noise).
    * - D3
      - DC terms (trim residual, DC current into VINT, CP1 ratio) move the lock point until the loop slips.
      - blocks a row
      - IFF from matched copies, DC error within 0.5 uA, CP1 ratio within 2%.
-     - cp_dc (pump currents), model window spare, adc_sine at ff_hot one step off, no_slip_mismatch
-     - cp_dc at tt (design run): CP1 ratio 1.221, CP2 up and down within 0.01 uA. no_slip_mismatch run at tt. The model and the off-code run are not built.
+     - cp_dc; adc_sine at ff_hot one code above and below the search (make review-d3); no_slip_mismatch
+     - cp_dc: CP1 ratio 1.127 to 1.134 and DC error within 0.06 uA over every corner and crossing. Review run D3: see below the table.
    * - D4
      - With EN low nothing held VINT, and the detector could start in the wrong polarity.
      - blocks a row
-     - EN clamps VINT to VREF, and the CLK/2 toggle is released by the first divider edge.
-     - divider_tb; model start-up from both rails; adc_sine with EN at four clock phases
-     - divider_tb run at all three corners with 0 failures. The model and the EN-phase runs are not built.
+     - EN clamps VINT to VREF and holds both pumps on their dummies, and the CLK/2 toggle is released by the first divider edge.
+     - divider_tb; adc_sine with EN at four clock phases (make review-d4); model start-up from both rails
+     - divider_tb: 0 failures at every corner and crossing. Review run D4: see below the table. The model is not built.
    * - D5
-     - At ff_hot the search lands near code 4, where a step is 3.7%.
+     - A corner that trims to a low code meets a large step.
      - blocks a row
-     - Count both CKV edges, and centre the untrimmed tt ring near 235 MHz so that every corner trims to code 12 or more.
-     - trim (prints the code and the local step); cal_bench case
-     - trim at tt: code 21, step 1.0%, error +0.03%. At ff_hot the ring trims to code 0 with +38% error, a worse form of this case (pending under centre_trimmed).
+     - Count both CKV edges; centre the untrimmed ring near 225 MHz at tt.
+     - trim (prints the code, the local step and the span); cal_bench case
+     - Run (design runs, extracted VCO): codes 19, 13 to 15 and 14 at tt, ss_cold and ff_hot with steps of 2.9 to 3.6%. At the passive crossing with resistors and capacitors low and cold the code is 1 and the step 4.25% (doc/crossings.md, pending).
    * - D6
      - A 9-bit Gray counter at 500 MHz misses timing in the slow library.
      - blocks a row
@@ -59,35 +61,129 @@ The plan was reviewed before circuit work (D0 to D8), and a second review of the
      - density_error is a count identity, so a slip or a dead V-to-I passes 0.02.
      - minor
      - A window with a slip has no density, the slip count adds divider cycles whose VCO count is not 2 + DOUT, and the input's gain is checked.
-     - tests/test_measure.py cases: inserted slip, stale modulus, equal ratios at both inputs, missing and truncated waveforms
+     - tests/test_measure.py
      - Run, all pass.
    * - D8
      - Converter runs of 9 CPU minutes break the CI budget.
      - erodes margin
-     - Measure one converter run first and make the deck leaner if it takes over 6 minutes.
+     - Measure one converter run and make the deck leaner if needed.
      - CPU time of each bench, recorded in the datasheet
-     - Run: in the sign-off run of a clean clone each converter run took 168 to 189 s on one thread, search included, and the whole CI run 8 min 12 s on eight cores (doc/datasheet.md).
+     - Run: a converter run on the extracted VCO takes about 10 CPU minutes, over the 4 minutes that the plan allows (datasheet). Open.
    * - R1
-     - A code found at start-up stops being valid as the die warms, and the loop slips.
+     - A code found at start-up stops being valid as the die warms.
      - blocks a row
-     - adc_drift finds its code at 27 C and converts the sine at 47 C. The calibration logic must raise a recalibration request when the count at its code drifts by half a step.
-     - no_slip_warm row (adc_drift at tt)
-     - Run at tt: 0 slips. The recalibration rule stands in the pending description of the calibration logic.
+     - adc_drift finds its code at 27 C and converts at 47 C; the calibration logic must raise a recalibration request.
+     - no_slip_warm row
+     - Run in the sign-off run (datasheet).
    * - R2
-     - No row holds the input's gain or polarity, so an inverted or half-gain converter passes.
+     - No row holds the input's gain or polarity.
      - blocks a row
-     - adc_gain measures the VCO frequency through the whole input path at -50, 0 and +50 mV after the trim search, and the input_gain row holds it to 225 to 275 MHz/V. The density measurement also fails a run whose input does not move the VCO.
-     - input_gain row; test_equal_ratios_fail
-     - Run at tt: 245 MHz/V. The half-slopes differ by 40%, which points at a large second harmonic in the tuning curve (open, see doc/failures.md). Corners pending.
+     - adc_gain at -50, 0 and +50 mV after the trim search, held to 225 to 275 MHz/V.
+     - input_gain row; tuning bench's KV
+     - Run: about 250, 215 and 234 MHz/V at tt, ss_cold and ff_hot (adc_gain and tuning, design runs). ss_cold misses (pending).
    * - R3
-     - The IREF diode's noise reaches all of I_M and was not counted.
+     - The IREF diode's noise reaches all of I_M.
      - blocks a row
-     - The noise bench includes the bias block with its real 10 uA source.
+     - IREF master at about 20 times the first cut's gate area; noise_path prints its share.
      - noise_path
-     - Run at tt with the bias block in the deck (18.5 uV rms). The master diode is W=8 L=8, not yet enlarged, since its own share was not separated in this run.
+     - Run: its flicker fell from 21.9 to 5.9 uV, but its thermal share is -68.6 dBc at tt (pending, path_noise).
    * - R4
-     - Ring phase noise taken from a power-and-swing formula hides flicker in the loads and the VBP replica.
+     - Ring phase noise from a power-and-swing formula hides flicker.
      - blocks a row
-     - The model must take ring phase noise from .noise of the ring stage and the replica at several bias points.
+     - The model takes ring phase noise from .noise of a stage and the replica.
      - model
-     - Not built. The rule stands in the model's pending description.
+     - Not built.
+   * - R5
+     - With f proportional to I, a noise current at the summing node is referred through 100 uA/V, 7.6 dB worse.
+     - blocks a row
+     - I_M = 150 uA, IOP the difference of both sides, the IREF master enlarged.
+     - noise_path at tt and ff_hot (make review-r5); model
+     - Run: -64.6 / -64.4 dBc. Gm ended at 104 uA/V, because the drawn VCO's slope is f0/(I_M - I0) with I0 near 25% of I_M. Open (pending, path_noise).
+   * - R6
+     - f0 follows 1/(R C); the passive crossings need codes 9 and 31.
+     - blocks a row at a crossing
+     - Centre at 225 MHz at code 16; a fine trim of VSW if centre_trimmed misses at a crossing.
+     - trim at every corner and at the crossings (make crossings)
+     - Run: the held-swing ring spreads less than planned at the CI corners (226, 260 and 268 MHz at code 16, extracted) but far more at the passive crossings (394 and 182 MHz). ff with passives high and hot misses by 6.6% at code 31 (pending, crossing_passives). The fine trim is not built.
+   * - R7
+     - At VSW = 0.45 V the diode half stays off at ss_cold.
+     - blocks a row
+     - VSW about 0.75 V, diode half small.
+     - replica_dc at ss_cold and ff_hot (make review-r7); tuning rows
+     - Run (schematic): both halves conduct, the diode half carrying 15.8% at ss_cold and 37.5% at ff_hot, VSW 0.785 and 0.666 V. The HD2 target is met at tt and ff_hot and missed at ss_cold (-39 dBc, pending).
+   * - R8
+     - A 22% CP1 excess leaves 0.25 ns at the upper edge; KV moves 15% with the resistor corner.
+     - erodes margin
+     - CP1 excess 13%; lag margin rows at 0.3 ns.
+     - lag_low_margin and lag_high_margin rows
+     - Run: CP1 ratio 1.130 at tt; margins of 1.2 ns or more at every corner in the design runs (datasheet has the sign-off run).
+   * - R9
+     - Budget figures inconsistent in the plan.
+     - minor
+     - Figures corrected.
+     - none needed
+     - No run needed.
+   * - V1
+     - A tail cascode makes f = a (I - I0) steeper per code, so the step at ff_hot codes near 12 gives a 2.4 to 2.6% worst-case residual.
+     - blocks a row (worst case)
+     - Fine trim of VSW, or measure.
+     - trim at every corner with mismatch
+     - Run: trimmed error within -1.5% to +1.4% over 8 samples at tt and at ff_hot, local step 2.9 to 3.6% (design runs, extracted). The worst-case sum is not met with margin; the fine trim is not built.
+   * - V2
+     - The resistor that lifts IV by 0.15 V may push the PMOS sources feeding IV out of saturation at ss_cold.
+     - blocks a row if so
+     - A separate cascode bias.
+     - v2i_dc at ss_cold and the crossings; vco_headroom
+     - Run: the least V-to-I margin is 75 mV at ss_cold (XMT1, not a PMOS feeding IV); XMOP keeps over 300 mV. The case does not occur.
+   * - V3
+     - Gm cut to 104 uA/V and the unit degeneration to 0.12 V raise the path noise against the signal.
+     - erodes margin
+     - Gm at 150 uA/V with I_M raised, or more degeneration.
+     - noise_path; model
+     - Run: the path reads -64.6 dBc. Confirmed; open (pending, path_noise).
+   * - V4
+     - The cascode drain's capacitance on each common source could leave ss_cold short of 250 MHz.
+     - blocks a row if so
+     - Smaller cascode, or re-centre.
+     - trim on the extracted VCO
+     - Run: code 16 at 226, 260 and 268 MHz and code 31 at 338 MHz or more at tt, ss_cold and ff_hot (extracted). The case does not occur at the CI corners; it does at the high-passive crossings (R6).
+   * - V5
+     - The cascode's VDS falls to about 80 mV at the slow, high-R crossing.
+     - erodes margin
+     - A separate cascode bias.
+     - vco_loop, trim at the crossings
+     - Run: the ss crossings trim within 0.7% with stage gains of 4.2 to 5.4. Not probed directly.
+   * - V6
+     - At EN the cascode drains step and kick IV and the unit gates by about 22 mV.
+     - erodes margin
+     - Dump into a node held near the common source, or a separate bias.
+     - vco_start on the extracted VCO
+     - Run: start-up 6.2, 6.1 and 9.0 ns at tt, ss_cold and ff_hot (vco.toml, extracted), 15.8 ns at the worst crossing.
+   * - V7
+     - IFF is not held while EN is low, so VREF follows the input by about 1.5 mV per mV.
+     - minor
+     - Steer IFF to a dummy while EN is low.
+     - adc_dc at both inputs
+     - Confirmed in a scratch operating point (VREF 0.973 V at +50 mV, 0.9 V nominal). Not mended; the loop settles within the 50 cycles before the judged window.
+   * - V8
+     - At 6 CPU minutes a converter run the CI time approaches 30 minutes.
+     - erodes margin
+     - Pass the code into the decks, or cut runs.
+     - CI time
+     - Confirmed and worse on the extracted VCO (datasheet). Open.
+   * - V9
+     - At KV 270 MHz/V full scale shrinks below 200 mV.
+     - minor
+     - Restate full scale.
+     - adc_gain
+     - Gm was lowered; KV is about 250 MHz/V at tt and lower at the corners, so full scale holds.
+
+Review runs
+-----------
+
+These are make targets outside CI (review/review.toml). Their results:
+
+- D3 (``make review-d3``): not completed. Both runs stopped in the deck: the code offset line read an empty code after the search. The deck was mended (const.best) but not run again in this cut.
+- D4 (``make review-d4``): the first run failed through a bench fault (doc/failures.md, EN phase run read the start-up as the centre); the mended deck was started but stopped before it finished, so D4 stays open. EN 1 ns after an edge (the converter decks' own case) gave 0 slips.
+- R5 (``make review-r5``): noise_path reads 41.8 uV rms and -64.6 dBc at tt, 42.5 uV rms and -64.4 dBc at ff_hot; the IREF master's share is -68.6 and -68.4 dBc.
+- R7 (``make review-r7``, schematic): the replica's diode half carries 14.3 uA of 90.9 uA (15.8%) at ss_cold and 35.6 uA of 94.8 uA (37.5%) at ff_hot; the replica's low level sits 1.9 mV below and 12.3 mV above VL.

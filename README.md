@@ -25,37 +25,35 @@ VINN --->|  v2i  |------->| ring, buffer     |   +---------------------------+
          +----------------------------+
 ```
 
-Each block is a hand-written SPICE subcircuit in circuits/, and circuits/wacringadc.spice wires them with estimated wire loads. The benches are ngspice decks in benches/, and the measurements (density, VCO ratio, cycle slips, power, start-up and SNDR) are Python in wacringadc/. doc/datasheet.md describes the converter, doc/design_review.rst keeps the review findings with the runs that cover them, and doc/failures.md keeps the design failures met so far.
+Each block is a hand-written SPICE subcircuit in circuits/, and circuits/wacringadc.spice wires them with estimated wire loads. The VCO core is drawn by layout/vco.py, a klayout.db script, and its benches run on its extraction. The benches are ngspice decks in benches/, and the measurements (density, VCO ratio, cycle slips, power, start-up and SNDR) are Python in wacringadc/. doc/datasheet.md describes the converter, doc/design_review.rst keeps the review findings with the runs that cover them, and doc/failures.md keeps the design failures met so far.
 
 ## Results
 
-All figures are from schematic simulations with the kit's models. Pending rows are listed in signoff/pending with their reasons.
+The VCO core is drawn and its rows simulate its extraction; the other blocks are schematics with estimated wire loads. The figures come from the sign-off run of a clean clone started by .ci/run. Pending rows are listed in signoff/pending with their reasons, and doc/datasheet.md has the figures at every corner.
 
-| row | figure | corner | view | run | status |
-|---|---|---|---|---|---|
-| density_tt | density error 0.0022 / 0.0026 at -50 / +50 mV | tt | schematic | adc_dc | met |
-| density | as above at tt | every corner | schematic | adc_dc | pending: ss_cold, ff_hot |
-| no_slip | 0 slips | every corner | schematic | adc_sine | met at tt, pending at ss_cold, ff_hot |
-| no_slip_mismatch | 0, 0, 0, 2 slips in 4 samples | tt | schematic | adc_sine | pending: sample 4 slips at the upper window edge |
-| power | 1.65 mW | tt | schematic | adc_sine | met |
-| centre_trimmed | +0.03% at code 21 | every corner | schematic, layout not drawn | trim | met at tt, pending at ss_cold, ff_hot |
-| centre_trimmed_mismatch | -0.41% to +0.39% | tt | schematic, layout not drawn | trim | met |
-| startup | 6.1 ns | every corner | schematic, layout not drawn | vco_start | met |
-| sndr, sndr_stretch | | every corner | model | | pending: model not built |
-| agreement | | every corner | model and schematic | | pending: model not built |
-| cal_bench, cal_reset, cal_* | | tt | logic | | pending: calibration logic not built |
-| input_gain | 245 MHz/V | every corner | schematic | adc_gain | met at tt, pending at ss_cold, ff_hot |
-| no_slip_warm | 0 slips | tt | schematic | adc_drift | met |
-| headroom | 182 / 61 / 201 mV | every corner | schematic | v2i_dc | met |
-| resistor_noise | 1.00 of 4kTR | tt | schematic | noise_path | met |
+| row | figure (tt / ss_cold / ff_hot) | status |
+|---|---|---|
+| density_tt, density | density error 0.0008, 0.0017 at -50, +50 mV (tt); at most 0.0028 at any corner (adc_dc) | met |
+| no_slip, no_slip_mismatch | 0 slips at every corner and in 4 samples (adc_sine) | met |
+| lag margins | low 1.36 / 1.48 / 1.34 ns, high 1.64 / 1.51 / 1.76 ns (adc_sine) | met |
+| power | 2.30 mW at tt (adc_sine) | met |
+| centre_trimmed, mismatch | -0.71 / +1.11 / -0.52%, samples -1.42 to +1.34% (trim, extracted VCO) | met |
+| startup | 6.2 / 6.1 / 9.0 ns (vco_start, extracted VCO) | met |
+| vco_stability, stage_gain | 56.3 / 50.4 / 61.7 deg; stage gain 6.0 / 6.0 / 4.1 (vco_loop) | met |
+| input_gain | 250.9 / 213.9 / 234.2 MHz/V (adc_gain) | pending at ss_cold |
+| tuning_hd2, tuning_hd3 | HD2 -51.5 / -39.1 / -51.8 dBc, HD3 -59.8 / -88.1 / -52.6 dBc (tuning) | pending |
+| headroom, resistor_noise, no_slip_warm | 124.6 / 75.4 / 171 mV; 1.00; 0 slips | met |
+| sndr, agreement, cal_* | model and calibration logic not built | pending |
 
-The figures come from the sign-off run of a clean clone, started by .ci/run. input_gain, no_slip_warm, headroom and resistor_noise are rows of the project's own configuration, beside the specification's.
+input_gain, no_slip_warm, headroom, resistor_noise, stage_gain, the tuning and the lag margin rows are rows of the project's own configuration, beside the specification's. The VCO core also passes its own configuration, signoff/vco.toml: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match and start-up on the extracted netlist, with the planted layout fault caught.
 
 ## Use
 
     make sim      # the converter at tt and a DC input of 50 mV: density and VCO ratio
-    make check    # the tests, then signoff run on each configuration in signoff/
+    make layout   # draws the VCO core into build/layout/vco.gds
+    make check    # the tests, the layout, then signoff run on each configuration in signoff/
+    make crossings review-d3 review-d4 review-r5 review-r7   # runs outside CI, recorded in doc/
 
-The test command is `python3 -m pytest -q` (also `make test`). It needs Python 3.11 with numpy, scipy, matplotlib and pytest, and .ci/run installs them.
+The test command is `python3 -m pytest -q` (also `make test`). It needs Python 3.11 with numpy, scipy, matplotlib and pytest, and .ci/run installs them. The layout script runs under $PYTHON_EXE, a Python with KLayout's module; .ci/run installs the module from PyPI where that Python lacks it.
 
-The project needs `signoff`, the sign-off tool installed on the design machine, together with ngspice and the SKY130 PDK under $PDK_ROOT. `signoff run signoff/wacringadc.toml` runs every bench at the corners and mismatch samples that signoff/wacringadc.limits.toml names and judges each row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which is the state of this cut.
+The project needs `signoff`, the sign-off tool installed on the design machine, together with ngspice, Magic, Netgen, KLayout and the SKY130 PDK under $PDK_ROOT. `signoff run signoff/wacringadc.toml` runs every bench at the corners and mismatch samples that signoff/wacringadc.limits.toml names and judges each row, and `signoff run signoff/vco.toml` checks the drawn VCO core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which is the state of this cut.

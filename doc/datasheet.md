@@ -2,7 +2,17 @@
 
 wacringadc is a VCO-based second-order sigma-delta converter on SKY130 for a microcontroller's monitor channel. A three-stage differential ring VCO is the first integrator. A 2/3 divider, whose modulus is the output bit, and an XOR phase detector compare the VCO's phase with the 100 MHz clock, and a charge-pump integrator with a clocked comparator closes the loop. The bitstream density equals fVCO/fCLK - 2, so the input never sees the fed-back bits.
 
-This issue of the datasheet covers the first converting cut. Every figure is from a schematic simulation in ngspice with the kit's models, junction areas and estimated wire loads. Unless a row says design run, it comes from the sign-off run of a clean clone (`signoff run signoff/wacringadc.toml`, started by .ci/run). Design runs are `signoff sim` runs of a block bench at one corner, made while designing, because the sign-off run does not run benches that no row uses. Nothing here comes from an extracted layout or from the model, which are not built yet.
+Every figure below is a transistor simulation in ngspice with the kit's models and junction areas. The VCO core is drawn (layout/vco.py) and its figures come from its extracted netlist (capacitance only); the other blocks are schematics with estimated wire loads. Unless a figure names another run, it comes from the sign-off run of a clean clone (`signoff run` on signoff/wacringadc.toml and signoff/vco.toml, started by .ci/run). The behavioural model and the calibration logic are not built yet, so there is no SNDR figure.
+
+## The design
+
+The input is a degenerated lvt NMOS pair (Rdeg 14.3 kOhm of res_high_po) whose two branches are folded onto lvt PMOS mirrors. IOP, the difference of the two branches, goes into the VCO's summing node, which also takes a 150 uA base current, so the summing node carries I_M = 150 uA at zero input and Gm is about 104 uA/V. Matched copies of the branches (0.57 of each) give IFF, the input fed forward into the integrator.
+
+The ring's tails are the 5-bit trim DAC. Each tail is 23 fixed units plus 1, 2, 4, 8 and 16 switched units of one unit cell (nfet_01v8_lvt W=1.25 L=2 over 46 kOhm), mirrored from a 58-unit master, so a step is about 1/39 of the tail and code 16 is mid-scale. The four DACs (three stages and the replica) and the master are interleaved in one common-centroid array with a ring of dummies. Each DAC drives its stage through a cascode whose gate is the summing node IV, which sits 0.15 V above the units' gates, so the array's long drain rails stay off the pairs' common source.
+
+The loads are symmetric pfet_01v8_lvt loads: a small diode half and a larger bias device whose gate VBP comes from a replica. The replica is one side of a stage at full current, and a PMOS-input amplifier holds its low level at VL = VDDA - VSW, where VSW = R IREF is about 0.75 V. The swing is therefore held at every current and code, and the frequency follows the tail current. A MIM capacitor across each stage's outputs sets the centre, and a differential-to-CMOS buffer with an AC-coupled, self-biased first inverter drives CKV. EN steers the tails between their pairs and a dump path, so the bias chain and the replica loop run whether EN is high or low.
+
+The divider, phase detector, charge pumps (CP1 charging 1.13 times its discharge, CP2 at 12 uA, a 2 pF MIM integrator) and quantizer (lvt preamp on a local reference, StrongARM latch, buffered output stage) follow the plan. While EN is low both pumps are held on their dummies and VINT is clamped to VREF.
 
 ## Operation
 
@@ -24,56 +34,40 @@ The converter finds its trim code at zero input before it converts. Until the ca
 | VINP, VINN | in | input, through 1 kOhm from the source |
 | IREF | in | 10 uA reference current |
 | CLK | in | 100 MHz clock |
-| EN | in | high to convert; low resets the divider, clamps VINT to VREF and stops the ring |
+| EN | in | high to convert; low resets the divider, clamps VINT to VREF, holds the pumps on their dummies and stops the ring |
 | TRIM0 to TRIM4 | in | VCO trim code, TRIM0 the least significant bit, 16 mid-scale |
 | DOUT | out | bitstream |
 | CKV | out | buffered VCO clock, for the calibration counter |
 | VDDA, VDDD, VSS | supply | analog and digital supplies, one ground |
 
-## Results at the typical corner
+## Results
 
-tt is tt devices, nominal resistors and capacitors, 1.8 V and 27 C.
+From the sign-off run of a clean clone (schematic blocks around the extracted VCO core):
 
-| figure | value | limit | bench |
-|---|---|---|---|
-| density error at -50 / +50 mV | 0.0022 / 0.0026 | 0.02 | adc_dc |
-| density at -50 / +50 mV | 0.355 / 0.605 | | adc_dc |
-| cycle slips, 100 mV sine at 1 MHz | 0 | 0 | adc_sine |
-| cycle slips, 4 mismatch samples | 0, 0, 0, 2 | 0 | adc_sine |
-| cycle slips, code found at 27 C, converting at 47 C | 0 | 0 | adc_drift |
-| power while converting the sine | 1.65 mW | 2.7 mW | adc_sine |
-| converter gain over +/-50 mV | 245 MHz/V | 225 to 275 | adc_gain |
-| half-slope asymmetry of the gain | -40% | | adc_gain |
-| trimmed centre error, code | +0.03%, 21 | +/-2% | trim |
-| trimmed centre error, 8 mismatch samples | -0.41% to +0.39% | +/-2% | trim |
-| VCO start-up from EN | 6.1 ns | 20 ns | vco_start |
-| least VDS - VDSAT of the input path | 182 mV | 50 mV | v2i_dc |
-| input-referred path noise, 1.5 to 100 kHz | 18.5 uV rms, -71.6 dBc at 100 mV | | noise_path |
-| CP1 charge to discharge ratio | 1.221 | | cp_dc, design run |
-| integrator DC gain | 431 | 50 | cp_dc, design run |
-| quantizer decision time, 1 mV | 0.34 ns | 0.5 ns | quantizer_tb, design run |
+| row | figure (tt / ss_cold / ff_hot) | status |
+|---|---|---|
+| density_tt, density | density error 0.0008, 0.0017 at -50, +50 mV (tt); at most 0.0028 at any corner (adc_dc) | met |
+| no_slip, no_slip_mismatch | 0 slips at every corner and in 4 samples (adc_sine) | met |
+| lag margins | low 1.36 / 1.48 / 1.34 ns, high 1.64 / 1.51 / 1.76 ns (adc_sine) | met |
+| power | 2.30 mW at tt (adc_sine) | met |
+| centre_trimmed, mismatch | -0.71 / +1.11 / -0.52%, samples -1.42 to +1.34% (trim, extracted VCO) | met |
+| startup | 6.2 / 6.1 / 9.0 ns (vco_start, extracted VCO) | met |
+| vco_stability, stage_gain | 56.3 / 50.4 / 61.7 deg; stage gain 6.0 / 6.0 / 4.1 (vco_loop) | met |
+| input_gain | 250.9 / 213.9 / 234.2 MHz/V (adc_gain) | pending at ss_cold |
+| tuning_hd2, tuning_hd3 | HD2 -51.5 / -39.1 / -51.8 dBc, HD3 -59.8 / -88.1 / -52.6 dBc (tuning) | pending |
+| headroom, resistor_noise, no_slip_warm | 124.6 / 75.4 / 171 mV; 1.00; 0 slips | met |
+| sndr, agreement, cal_* | model and calibration logic not built | pending |
 
-The phase lag of the divider edge behind the clock edge stays between about 1.2 and 9.93 ns with the 100 mV sine (converter_lag.png, from adc_sine at tt in the sign-off run), inside the 0.6 to 10 ns window in the nominal run but with almost nothing spare at the upper edge, and one of four mismatch samples slips at the upper edge. The tuning curve's curvature lowers the VCO's mean frequency under the sine and so moves the lock point up by about 1 ns (doc/failures.md).
+## VCO core
 
-![Divider lag with the 100 mV sine](converter_lag.png)
+The drawn core measures 95,915 um2 (doc/vco_layout.png, made by `layout/vco.py vco --png`). signoff/vco.toml finds no DRC error in the kit's KLayout deck or in Magic's rules, LVS matches 920 devices and 12 ports, and the extraction adds 5314 fF of wiring. Against the schematic, the extracted ring runs about 5% slower at code 16 at tt; the ring outputs' wiring (31 to 35 fF each) is the difference.
 
-![VCO start-up](vco_start.png)
+![VCO core layout](vco_layout.png)
 
-## Corners
+## Corners and crossings
 
-At ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) the converter does not convert yet. The VCO runs at 140 MHz and 432 MHz at code 16 (vco_start) against 238 MHz at tt, and the trim DAC moves the frequency only about 20% each way, so the VCO ratio leaves the divider's range of 2 to 3. The input path keeps its headroom there (61 mV at ss_cold, 201 mV at ff_hot, v2i_dc), and the VCO starts within 6.4 ns. The quantizer's decision takes 0.66 ns at ss_cold against a 0.5 ns budget (quantizer_tb, design run). doc/failures.md has the causes and the first attempt at a VCO with a held swing.
+doc/crossings.md has each block's shortest bench at the crossings of supply, temperature, process and passives (`make crossings`). The V-to-I, divider, quantizer and charge pump hold their figures there. The VCO does not at the passive crossings: with resistors and capacitors high at 85 C its DAC tops out at 234 MHz, and with them low at -40 C it trims to code 1 with a 4.25% step. Both are listed in signoff/pending.
 
 ## Simulation time
 
-The times below are the wall times of each run in the sign-off run of a clean clone (`signoff run signoff/wacringadc.toml` from .ci/run, eight single-threaded ngspice runs at a time on eight cores), read from the start and end of each run's files. They stand for CPU time, since each run has one thread.
-
-| bench | runs | seconds a run |
-|---|---|---|
-| adc_dc | 6 | 168 to 189 |
-| adc_sine | 7 | 170 to 184 |
-| adc_drift | 1 | 176 |
-| adc_gain | 3 | 27 to 32 |
-| vco_start | 3 | 2 to 4 |
-| v2i_dc, noise_path | 4 | 1 or 2 |
-
-The whole CI run took 8 min 12 s of wall time and 47 CPU minutes, tests and the planted fault included. One converter run, trim search included, stays near 3 CPU minutes against the 6 that the plan allows.
+A converter run on the extracted VCO took about 24 minutes of wall time with ten single-threaded runs sharing eight cores in the sign-off run, roughly 13 CPU minutes, over the 4 minutes that the plan allows. The whole CI run took about 65 minutes of wall time on eight cores while review runs shared the machine.

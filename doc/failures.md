@@ -144,6 +144,26 @@ In the first converter runs with the new VCO, the VCO frequency at a fixed input
 
 The first trim bench that printed the frequencies at codes 0 and 31 failed in mismatch sample 4 at tt, because code 0 ran at about 108 MHz there and the 42 ns trial ended before its second period. The two end trials are now 60 ns long.
 
+### Drawn DAC rails slowed the ring
+
+The first drawn core ran at 139 MHz at code 16 against 224 MHz on the schematic (vco_start, tt, extracted), and code 31 ran only 1.29 times faster than code 16 instead of 1.45. Each DAC's output rail carried about 140 fF and each bit rail 60 to 150 fF, and every switched-on bit rail hangs on the tail through its switch, so the pairs' common source saw 250 fF at code 16 and about 600 fF at code 31. A 100 fF capacitor on each tail of the schematic alone took code 16 from 224 to 196 MHz. A cascode between each DAC and its enable switch, with its gate on IV, keeps that capacitance off the common source. The cascode needs headroom, which came from three changes: IV now sits 0.15 V above the units' gates through a 1 kOhm res_high_po, the pairs are lvt (their common source rises about 0.15 V), and the unit resistor went from 77 to 46 kOhm. A cascode with its gate on IV and no lift left the DAC units at 0.24 V, out of saturation. The redrawn core runs at 93 to 96% of the schematic frequency; the rest is the outputs' own wiring, and the MIM capacitors went from 6.6 to 6 um to put code 16 at 226 MHz at tt (extracted).
+
+### CKV lost edges in mismatch and at 370 MHz
+
+With the drawn core, mismatch sample 4 at tt held CKV high at code 16, and sample 1 held it low at code 31, so the trim bench's search and span trials failed. The buffer's mirror output crosses wherever its devices' offset puts it, and at 340 to 370 MHz it no longer reaches the rails, so the first inverter's fixed threshold was missed. At ss_cold code 31 the same happened on the nominal device. The buffer devices are now four times larger, its tail 60 uA, and its first inverter is AC coupled (100 fF) and held at its own threshold by a 100 kOhm resistor. Samples 1 and 4 and ss_cold code 31 then toggle rail to rail (scratch runs on the extracted core). A side effect is that while EN is low CKV rests near mid-supply, so the second inverter draws some static current then.
+
+### Converter gain against the drawn VCO
+
+The drawn VCO's frequency is linear in the summing-node current but not proportional to it, f = a (I - I0) with I0 near a quarter of I_M, so its slope after trim is steeper than f0/I_M. With Gm at 118 uA/V adc_gain read 283 MHz/V at tt on the extracted core. Gm is now 104 uA/V and the feed-forward copies 0.57 of each branch. The slope still moves with the corner: with Gm at 104 uA/V the gain is about 215 MHz/V at ss_cold (tuning) and 234 MHz/V at ff_hot (adc_gain), so no single Gm holds all three within 225 to 275 MHz/V with margin, and the input_gain row is pending at ss_cold.
+
+### Converter runs on the extracted VCO
+
+A converter run takes about ten CPU minutes on the extracted VCO, against three for the first cut, because the core adds 274 unit cells and about 2900 wiring capacitors to the ring's time steps. Under a heavily loaded machine one run at ss_cold passed the 20 minutes that the converter benches allowed, so they now allow 45.
+
+### EN phase run read the start-up as the centre
+
+The first run of the EN-phase review (adc_sine with EN 2.5, 5 and 7.5 ns after a clock edge instead of 1 ns) found code 5 and slipped 89 to 92 times, with code 16 read at 345 MHz. The deck moved EN for the trim search too, whose trials time the VCO from 16 ns after the trial starts, so a later EN put the ring's first fast periods into the measurement. The deck now searches with EN at 2 ns and moves EN only for the converting run.
+
 ## Charge pump
 
 ### NB and PB units as pump sources
