@@ -8,6 +8,7 @@ wacringadc converter with the 1 MHz sine, at the searched code moved by code_off
 Vinp inp_source 0 SIN(1.0 {0.05*run} 1e6)
 Vinn inn_source 0 SIN(1.0 {-0.05*run} 1e6)
 Voffset offset 0 {code_offset}
+.save v(offset)
 
 .include $ROOT/benches/trim_search.spice
 

@@ -10,6 +10,7 @@ wacringadc converter with the 1 MHz sine, EN at a phase of the clock set by en_p
 Vinp inp_source 0 SIN(1.0 {0.05*run} 1e6)
 Vinn inn_source 0 SIN(1.0 {-0.05*run} 1e6)
 Venphase phase 0 {en_phase}
+.save v(phase)
 
 .include $ROOT/benches/trim_search.spice
 

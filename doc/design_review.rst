@@ -38,13 +38,13 @@ The table keeps the case, its severity, the fix, the test or run that covers it,
      - blocks a row
      - IFF from matched copies, DC error within 0.5 uA, CP1 ratio within 2%.
      - cp_dc; adc_sine at ff_hot one code above and below the search (make review-d3); no_slip_mismatch
-     - cp_dc: CP1 ratio 1.127 to 1.134 and DC error within 0.06 uA over every corner and crossing. Review run D3: see below the table.
+     - cp_dc: CP1 ratio 1.127 to 1.134 and DC error within 0.06 uA over every corner and crossing. Run D3 (below): 0 slips one code either side at ff_hot, with 0.29 ns left to the low edge one code high. Closed.
    * - D4
      - With EN low nothing held VINT, and the detector could start in the wrong polarity.
      - blocks a row
      - EN clamps VINT to VREF and holds both pumps on their dummies, and the CLK/2 toggle is released by the first divider edge.
      - divider_tb; adc_sine with EN at four clock phases (make review-d4); model start-up from both rails
-     - divider_tb: 0 failures at every corner and crossing. Review run D4: see below the table. The model is not built.
+     - divider_tb: 0 failures at every corner and crossing. Run D4 (below): 0 slips at all four phases. The model's start-up from both rails is not built.
    * - D5
      - A corner that trims to a low code meets a large step.
      - blocks a row
@@ -183,7 +183,7 @@ Review runs
 
 These are make targets outside CI (review/review.toml). Their results:
 
-- D3 (``make review-d3``): not completed. Both runs stopped in the deck: the code offset line read an empty code after the search. The deck was mended (const.best) but not run again in this cut.
-- D4 (``make review-d4``): the first run failed through a bench fault (doc/failures.md, EN phase run read the start-up as the centre); the mended deck was started but stopped before it finished, so D4 stays open. EN 1 ns after an edge (the converter decks' own case) gave 0 slips.
+- D3 (``make review-d3``, schematic blocks around the extracted VCO): at ff_hot the search chose code 14 (252.25 MHz). Converting at code 13 gave 0 slips, lag margins 2.10 ns to the low edge and 0.50 ns to the high edge; at code 15 it gave 0 slips and 0.29 ns and 2.71 ns. One code off the search's result keeps the loop locked, but one code high leaves the lag within 0.01 ns of the 0.3 ns that the margin rows ask at the searched code. The first attempt stopped in the deck, because the converter fixture's save list left out the node that carries the offset; the deck now saves it.
+- D4 (``make review-d4``, schematic blocks around the extracted VCO): at tt with EN at 11, 13.5, 16 and 18.5 ns (0, 2.5, 5 and 7.5 ns after the clock edge at 11 ns) every run gave 0 slips; the least margins were 1.19 ns to the low edge (EN at 2.5 ns after an edge) and 1.49 ns to the high edge (7.5 ns). Two earlier attempts failed through bench faults (doc/failures.md, EN phase run read the start-up as the centre, and the same save-list fault as D3).
 - R5 (``make review-r5``): noise_path reads 41.8 uV rms and -64.6 dBc at tt, 42.5 uV rms and -64.4 dBc at ff_hot; the IREF master's share is -68.6 and -68.4 dBc.
 - R7 (``make review-r7``, schematic): the replica's diode half carries 14.3 uA of 90.9 uA (15.8%) at ss_cold and 35.6 uA of 94.8 uA (37.5%) at ff_hot; the replica's low level sits 1.9 mV below and 12.3 mV above VL.

@@ -839,7 +839,9 @@ def check_overlaps(shapes, space, layer):
                 raise AssertionError(f"{layer}: {net} and {other} meet near {where}")
 
 
-STACK_NETS = ["VSS", "VDDA", "VDDD", "NB", "EN", "enb", "IV", "bd", "vl", "pl", "xs", "am", "vbp",
+# NB's strap sits between the quiet supplies: beside EN's it took 25 fF, and the enable
+# edge kicked NB by 28 mV, which then took microseconds to leave through IREF's master
+STACK_NETS = ["VDDD", "EN", "enb", "VSS", "NB", "VDDA", "IV", "bd", "vl", "pl", "xs", "am", "vbp",
               "vrep", "t1", "t2", "t3", "trep", "CKV"]
 
 

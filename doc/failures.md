@@ -130,7 +130,11 @@ We sized the replica-biased stage on scratch runs of the ring with its replica l
 | 2 / 4, 16, loads at L = 1 um | | -32.6 | -46.3 |
 | 0.5 / 4, 16, 30k res_high_po across each load | -39.2 | -33.4 | -41.3 |
 
-A small diode half leaves the curve compressive and a large one expansive, and the crossover moves with the corner. The replica_dc bench shows why: the diode half carries 15% of the tail current at the low level at ss_cold, 28% at tt and 36% at ff_hot, because |VTP| sits much closer to VSW when cold. The wider pair helps at ss_cold, a larger VSW and longer loads do not, and a linear resistor across the load makes every corner compressive. We kept diode 2 um, bias device 4 um and pair 32 um. The tuning bench through the real V-to-I reads HD2 of -37.2 dBc at ss_cold against the -50 dBc target and meets it at tt and ff_hot (see the pending list). The three recorded attempts at ss_cold are the load split, the pair width and the swing (VSW, load length, parallel resistor). What is left is a swing that tracks part of |VTP|, which changes the swing reference's topology and needs a review of the plan first.
+A small diode half leaves the curve compressive and a large one expansive, and the crossover moves with the corner. The replica_dc bench shows why: the diode half carries 15% of the tail current at the low level at ss_cold, 28% at tt and 36% at ff_hot, because |VTP| sits much closer to VSW when cold. The wider pair helps at ss_cold, a larger VSW and longer loads do not, and a linear resistor across the load makes every corner compressive. We kept diode 2 um, bias device 4 um and pair 32 um. The tuning bench through the real V-to-I, now that it no longer reads the enable transient (see below), gives HD2 of -44.3 dBc at tt, -38.1 dBc at ss_cold and -62.4 dBc at ff_hot against the -50 dBc target (signoff sim tuning on the extracted VCO, see the pending list). The three recorded attempts at ss_cold are the load split, the pair width and the swing (VSW, load length, parallel resistor). What is left is a swing that tracks part of |VTP|, which changes the swing reference's topology and needs a review of the plan first.
+
+### Enable edge kicked NB
+
+The ring read 248.2 MHz 20 ns after enable at tt and code 19, and 252.8 MHz 250 ns later (scratch run of the tuning fixture on the extracted core). The trim search times its trials from 15 ns after enable and the tuning bench from 29 ns, so both read this transient. NB jumped 28 mV during the enable edge and then sank back through IREF's master over microseconds, dragging VL and the tail currents with it. The cause was the layout: NB's met3 strap ran beside EN's in the strap bank, 25 fF along the whole stack. NB's strap now sits between VSS and VDDA (0.06 fF to EN), and the same run reads 254.0 MHz at 20 ns and 252.9 MHz at 250 ns, so the search's window reads 0.4% high. The tuning rows moved with the fix, because the old curve mixed the transient into every point. At tt, ss_cold and ff_hot HD2 went from -51.5, -39.1 and -51.8 dBc to -44.3, -38.1 and -62.4 dBc, and HD3 from -59.8, -88.1 and -52.6 dBc to -81.5, -56.1 and -68.5 dBc (signoff sim tuning before and after).
 
 ### Unit gates loaded IV
 
@@ -158,7 +162,17 @@ The drawn VCO's frequency is linear in the summing-node current but not proporti
 
 ### Converter runs on the extracted VCO
 
-A converter run takes about ten CPU minutes on the extracted VCO, against three for the first cut, because the core adds 274 unit cells and about 2900 wiring capacitors to the ring's time steps. Under a heavily loaded machine one run at ss_cold passed the 20 minutes that the converter benches allowed, so they now allow 45.
+A converter run takes about ten CPU minutes on the extracted VCO, against three for the first cut and the four that the plan allows, because the core adds 274 unit cells and about 3100 wiring capacitors to every time step. Under a heavily loaded machine one run at ss_cold passed the 20 minutes that the converter benches allowed, so they now allow 45. Three ways to shorten it were timed on 300 ns of the converter at tt (scratch decks from the sign-off netlist, the extracted VCO at code 19), with the ring's frequency at zero input against a 20 ps step as the reference (252.39 MHz):
+
+| change | time points | CPU s | ring frequency |
+|---|---|---|---|
+| as run, 50 ps maximum step | 7020 | 117 | 252.24 MHz (-0.06%) |
+| KLU solver | 7022 | 69 to 80 | 252.24 MHz (-0.06%) |
+| KLU, 100 ps maximum step | 4619 | 52 | 251.78 MHz (-0.24%) |
+| KLU, 200 ps maximum step | 3731 | 43 to 64 | 250.26 MHz (-0.84%) |
+| KLU, 200 ps or 1 ns, trtol 1 | 9500 | 83 to 85 | 251.25 MHz (-0.45%) |
+
+The solver's factor time fell by a factor of four, and KLU is now set in every configuration. A longer step loses ring phase faster than it saves time, because the trapezoidal rule's error grows with the square of the step and the truncation check at the default trtol lets it through. A 0.8% slower ring moves the converter off the code that the search found with 50 ps, so the step stays at 50 ps. A converter run is therefore about nine CPU minutes, and the budget of four is not met.
 
 ### EN phase run read the start-up as the centre
 
