@@ -2,6 +2,10 @@
 
 .include $ROOT/circuits/wacringadc.spice
 
+* KLU factors the extracted VCO's matrix in a third of the default solver's time.
+* ngspice has no .noise with KLU, so the noise benches stay off this fixture.
+.options klu
+
 * trim code and input switch, moved by the search with alterparam
 .param code=16 run=0
 

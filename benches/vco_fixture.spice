@@ -2,6 +2,10 @@
 
 .param code=16 vin=0
 
+* KLU factors the extracted VCO's matrix in a third of the default solver's time.
+* ngspice has no .noise with KLU, so the noise benches stay off this fixture.
+.options klu
+
 * supplies and bias
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}

@@ -240,7 +240,7 @@ XMK o1p enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * mismatch sample held CKV high at code 16 on the drawn core.
 XMXA xa o3p xs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times the first cut's area, for matching
 XMXB xb o3n xs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMXT xs NB sxt VSS sky130_fd_pr__nfet_01v8 w=48 l=8 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ NB unit times 6, 60 uA, for 400 MHz at ss_cold
+XMXT xs NB sxt VSS sky130_fd_pr__nfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ six NB units in W/L, 60 uA for 400 MHz at ss_cold; short, so that its gate charge, which changes as the tail drops into triode at enable, stays off NB
 XRXT sxt VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4.35 $ 5k, the master resistor over 6
 XMXPA xa xa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMXPB xb xb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -45,7 +45,7 @@ The VCO core is drawn and its rows simulate its extraction; the other blocks are
 | headroom, resistor_noise, no_slip_warm | 124.6 / 75.4 / 171 mV; 1.00; 0 slips | met |
 | sndr, agreement, cal_* | model and calibration logic not built | pending |
 
-input_gain, no_slip_warm, headroom, resistor_noise, stage_gain, the tuning and the lag margin rows are rows of the project's own configuration, beside the specification's. The VCO core also passes its own configuration, signoff/vco.toml: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match and start-up on the extracted netlist, with the planted layout fault caught.
+input_gain, no_slip_warm, headroom, resistor_noise, stage_gain, the tuning and the lag margin rows are rows of the project's own configuration, beside the specification's. The VCO core also passes its own configuration, signoff/vco.toml: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match and start-up on the extracted netlist, with the planted layout fault caught. The converter's configuration plants a circuit fault, the start kick's gate on EN instead of its complement, which the layout script draws as the schematic says and vco_start catches on the extracted core.
 
 ## Use
 

@@ -130,11 +130,19 @@ We sized the replica-biased stage on scratch runs of the ring with its replica l
 | 2 / 4, 16, loads at L = 1 um | | -32.6 | -46.3 |
 | 0.5 / 4, 16, 30k res_high_po across each load | -39.2 | -33.4 | -41.3 |
 
-A small diode half leaves the curve compressive and a large one expansive, and the crossover moves with the corner. The replica_dc bench shows why: the diode half carries 15% of the tail current at the low level at ss_cold, 28% at tt and 36% at ff_hot, because |VTP| sits much closer to VSW when cold. The wider pair helps at ss_cold, a larger VSW and longer loads do not, and a linear resistor across the load makes every corner compressive. We kept diode 2 um, bias device 4 um and pair 32 um. The tuning bench through the real V-to-I, now that it no longer reads the enable transient (see below), gives HD2 of -44.3 dBc at tt, -38.1 dBc at ss_cold and -62.4 dBc at ff_hot against the -50 dBc target (signoff sim tuning on the extracted VCO, see the pending list). The three recorded attempts at ss_cold are the load split, the pair width and the swing (VSW, load length, parallel resistor). What is left is a swing that tracks part of |VTP|, which changes the swing reference's topology and needs a review of the plan first.
+A small diode half leaves the curve compressive and a large one expansive, and the crossover moves with the corner. The replica_dc bench shows why: the diode half carries 15% of the tail current at the low level at ss_cold, 28% at tt and 36% at ff_hot, because |VTP| sits much closer to VSW when cold. The wider pair helps at ss_cold, a larger VSW and longer loads do not, and a linear resistor across the load makes every corner compressive. We kept diode 2 um, bias device 4 um and pair 32 um. The tuning bench through the real V-to-I, now that it no longer reads the enable transient (see below), gives HD2 of -44.3 dBc at tt, -38.1 dBc at ss_cold and -62.4 dBc at ff_hot against the -50 dBc target (signoff sim tuning on the extracted VCO, see the pending list). The V-to-I is not the cause: with an ideal current into IV in place of it, the extracted VCO at tt and code 19 steps 6.38, 6.32, 6.31, 6.27, 6.20, 6.20 and 6.16 MHz per 2.6 uA from -7.8 to +10.4 uA, the same 3 to 4% fall in slope (scratch run), while VBP falls 7 mV a step as the replica loop holds the swing. The three recorded attempts at ss_cold are the load split, the pair width and the swing (VSW, load length, parallel resistor). What is left is a swing that tracks part of |VTP|, which changes the swing reference's topology and needs a review of the plan first.
 
 ### Enable edge kicked NB
 
 The ring read 248.2 MHz 20 ns after enable at tt and code 19, and 252.8 MHz 250 ns later (scratch run of the tuning fixture on the extracted core). The trim search times its trials from 15 ns after enable and the tuning bench from 29 ns, so both read this transient. NB jumped 28 mV during the enable edge and then sank back through IREF's master over microseconds, dragging VL and the tail currents with it. The cause was the layout: NB's met3 strap ran beside EN's in the strap bank, 25 fF along the whole stack. NB's strap now sits between VSS and VDDA (0.06 fF to EN), and the same run reads 254.0 MHz at 20 ns and 252.9 MHz at 250 ns, so the search's window reads 0.4% high. The tuning rows moved with the fix, because the old curve mixed the transient into every point. At tt, ss_cold and ff_hot HD2 went from -51.5, -39.1 and -51.8 dBc to -44.3, -38.1 and -62.4 dBc, and HD3 from -59.8, -88.1 and -52.6 dBc to -81.5, -56.1 and -68.5 dBc (signoff sim tuning before and after).
+
+### Buffer tail's gate charge moved NB
+
+With NB's strap moved, ss_cold still read 250 MHz 15 ns after enable and 244 MHz 380 ns later at code 14, 2.3% lower, so the search chose a code whose settled centre was 2.4% low and the converter's lag sat 0.53 ns from the window's high edge (sign-off run of the previous commit). NB sank 10 mV within 10 ns of enable and then crept back over microseconds. The CKV buffer's tail, six NB units drawn as one W=48 L=8 device, fell into its linear region when the ring started: at ss_cold the ring's outputs sit near VDDA, so the buffer's common source is only about 0.5 V, and the tail's 3.3 pF gate took its channel charge from NB. The tail is now W=12 L=2, the same six units in W/L with the same degeneration, with a sixteenth of the gate area. The same scratch run (tuning fixture on the extracted core, ss_cold, code 14) reads 243.9 MHz at 16 ns and 243.6 MHz at 380 ns, and NB moves by less than 1 mV.
+
+### Warm-up against a centred trim
+
+With the enable transient gone, adc_drift slipped twice at tt: the code found at 27 C (19, 252.4 MHz) ran at 239.1 MHz once the die was at 47 C, and the lag reached 10.03 ns. The extracted VCO alone falls from 253.9 to 240.2 MHz over the same 20 K at code 19 (scratch run of the tuning fixture), about -2700 ppm/K. The old search read the ring 1.8% low at tt and so left the converter 1.8% above 250 MHz, on the side that the warm-up uses up, which is why the row passed before. A schematic scratch run at tt and code 19 splits the drift: the tail current rises 0.6%, VSW rises 1.2% with the res_high_po, and the frequency falls 5.5%, so the ring itself slows by 4.9% at the same current and swing. The pairs switch near weak inversion, where the input needed to steer the tail grows with kT/q, so each stage spends longer in transition as it warms. The lock point moves about 0.6 ns for each 1% of centre error (2 I2 dx T / I1), and the window leaves about 1.8 ns above the lag at tt (adc_sine). The plan's answer is the calibration logic's recalibration request at half a step, about 5 K of warm-up. Holding the 20 K row needs a tail current that rises with temperature, which changes the bias chain and goes through review first. The row is pending.
 
 ### Unit gates loaded IV
 
@@ -172,7 +180,7 @@ A converter run takes about ten CPU minutes on the extracted VCO, against three 
 | KLU, 200 ps maximum step | 3731 | 43 to 64 | 250.26 MHz (-0.84%) |
 | KLU, 200 ps or 1 ns, trtol 1 | 9500 | 83 to 85 | 251.25 MHz (-0.45%) |
 
-The solver's factor time fell by a factor of four, and KLU is now set in every configuration. A longer step loses ring phase faster than it saves time, because the trapezoidal rule's error grows with the square of the step and the truncation check at the default trtol lets it through. A 0.8% slower ring moves the converter off the code that the search found with 50 ps, so the step stays at 50 ps. A converter run is therefore about nine CPU minutes, and the budget of four is not met.
+The solver's factor time fell by a factor of four, so the converter and VCO fixtures now set KLU. ngspice has no .noise with KLU, and the first sign-off run with KLU set for every bench lost noise_path. A longer step loses ring phase faster than it saves time, because the trapezoidal rule's error grows with the square of the step and the truncation check at the default trtol lets it through. A 0.8% slower ring moves the converter off the code that the search found with 50 ps, so the step stays at 50 ps. A converter run is therefore about nine CPU minutes, and the budget of four is not met.
 
 ### EN phase run read the start-up as the centre
 
