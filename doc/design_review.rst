@@ -38,7 +38,7 @@ The table keeps the case, its severity, the fix, the test or run that covers it,
      - blocks a row
      - IFF from matched copies, DC error within 0.5 uA, CP1 ratio within 2%.
      - cp_dc; adc_sine at ff_hot one code above and below the search (make review-d3); no_slip_mismatch
-     - cp_dc: CP1 ratio 1.127 to 1.134 and DC error within 0.06 uA over every corner and crossing. Run D3 (below): 0 slips one code either side at ff_hot, with 0.29 ns left to the low edge one code high. Closed.
+     - cp_dc: CP1 ratio 1.127 to 1.134 and DC error within 0.06 uA over every corner and crossing. Run D3 (below): 0 slips one code either side at ff_hot, with at least 0.51 ns to either edge. Closed.
    * - D4
      - With EN low nothing held VINT, and the detector could start in the wrong polarity.
      - blocks a row
@@ -68,7 +68,7 @@ The table keeps the case, its severity, the fix, the test or run that covers it,
      - erodes margin
      - Measure one converter run and make the deck leaner if needed.
      - CPU time of each bench, recorded in the datasheet
-     - Run: a converter run on the extracted VCO takes about 10 CPU minutes, over the 4 minutes that the plan allows (datasheet). Open.
+     - Run: a converter run on the extracted VCO takes about ten CPU minutes with the KLU solver, over the 4 minutes that the plan allows (datasheet, doc/failures.md). Open (pending, converter_run_time).
    * - R1
      - A code found at start-up stops being valid as the die warms.
      - blocks a row
@@ -170,7 +170,7 @@ The table keeps the case, its severity, the fix, the test or run that covers it,
      - erodes margin
      - Pass the code into the decks, or cut runs.
      - CI time
-     - Confirmed and worse on the extracted VCO (datasheet). Open.
+     - Confirmed and worse on the extracted VCO: a converter run takes about ten CPU minutes with the KLU solver, and the whole CI run of commit c2c40db took 34 min 36 s on eight cores (doc/failures.md, Converter runs on the extracted VCO). Open (pending, converter_run_time and ci_time).
    * - V9
      - At KV 270 MHz/V full scale shrinks below 200 mV.
      - minor
@@ -183,7 +183,7 @@ Review runs
 
 These are make targets outside CI (review/review.toml). Their results:
 
-- D3 (``make review-d3``, schematic blocks around the extracted VCO): at ff_hot the search chose code 14 (252.25 MHz). Converting at code 13 gave 0 slips, lag margins 2.10 ns to the low edge and 0.50 ns to the high edge; at code 15 it gave 0 slips and 0.29 ns and 2.71 ns. One code off the search's result keeps the loop locked, but one code high leaves the lag within 0.01 ns of the 0.3 ns that the margin rows ask at the searched code. The first attempt stopped in the deck, because the converter fixture's save list left out the node that carries the offset; the deck now saves it.
-- D4 (``make review-d4``, schematic blocks around the extracted VCO): at tt with EN at 11, 13.5, 16 and 18.5 ns (0, 2.5, 5 and 7.5 ns after the clock edge at 11 ns) every run gave 0 slips; the least margins were 1.19 ns to the low edge (EN at 2.5 ns after an edge) and 1.49 ns to the high edge (7.5 ns). Two earlier attempts failed through bench faults (doc/failures.md, EN phase run read the start-up as the centre, and the same save-list fault as D3).
+- D3 (``make review-d3``, schematic blocks around the extracted VCO, this cut): at ff_hot the search chose code 14 (252.85 MHz). Converting at code 13 gave 0 slips and lag margins of 2.19 ns to the low edge and 0.77 ns to the high edge; at code 15 it gave 0 slips, 0.51 ns and 2.95 ns. One code either side of the search's result keeps the loop locked with more than the 0.3 ns that the margin rows ask at the searched code. An earlier attempt stopped in the deck, because the converter fixture's save list left out the node that carries the offset; the deck now saves it. A run on the layout before the CKV buffer's tail was shortened left only 0.29 ns at code 15.
+- D4 (``make review-d4``, schematic blocks around the extracted VCO, this cut): at tt with EN at 11, 13.5, 16 and 18.5 ns (0, 2.5, 5 and 7.5 ns after the clock edge at 11 ns) every run gave 0 slips; the least margins were 0.87 ns to the low edge (EN on the edge) and 1.58 ns to the high edge (7.5 ns after it). Two earlier attempts failed through bench faults (doc/failures.md, EN phase run read the start-up as the centre, and the same save-list fault as D3).
 - R5 (``make review-r5``): noise_path reads 41.8 uV rms and -64.6 dBc at tt, 42.5 uV rms and -64.4 dBc at ff_hot; the IREF master's share is -68.6 and -68.4 dBc.
 - R7 (``make review-r7``, schematic): the replica's diode half carries 14.3 uA of 90.9 uA (15.8%) at ss_cold and 35.6 uA of 94.8 uA (37.5%) at ff_hot; the replica's low level sits 1.9 mV below and 12.3 mV above VL.

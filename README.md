@@ -29,20 +29,22 @@ Each block is a hand-written SPICE subcircuit in circuits/, and circuits/wacring
 
 ## Results
 
-The VCO core is drawn and its rows simulate its extraction; the other blocks are schematics with estimated wire loads. The figures come from the sign-off run of a clean clone started by .ci/run. Pending rows are listed in signoff/pending with their reasons, and doc/datasheet.md has the figures at every corner.
+The VCO core is drawn and its rows simulate its extraction; the other blocks are schematics with estimated wire loads. The figures come from the sign-off run of commit c2c40db on a clean clone started by .ci/run, whose circuits, benches and layout are those of this cut. Pending rows are listed in signoff/pending with their reasons, and doc/datasheet.md has the figures at every corner.
 
 | row | figure (tt / ss_cold / ff_hot) | status |
 |---|---|---|
-| density_tt, density | density error 0.0008, 0.0017 at -50, +50 mV (tt); at most 0.0028 at any corner (adc_dc) | met |
+| density_tt, density | density error 0.0032, 0.0005 at -50, +50 mV (tt); at most 0.0033 at any corner (adc_dc) | met |
 | no_slip, no_slip_mismatch | 0 slips at every corner and in 4 samples (adc_sine) | met |
-| lag margins | low 1.36 / 1.48 / 1.34 ns, high 1.64 / 1.51 / 1.76 ns (adc_sine) | met |
+| lag margins | low 1.23 / 1.42 / 1.29 ns, high 1.92 / 1.44 / 2.09 ns (adc_sine) | met |
 | power | 2.30 mW at tt (adc_sine) | met |
-| centre_trimmed, mismatch | -0.71 / +1.11 / -0.52%, samples -1.42 to +1.34% (trim, extracted VCO) | met |
-| startup | 6.2 / 6.1 / 9.0 ns (vco_start, extracted VCO) | met |
-| vco_stability, stage_gain | 56.3 / 50.4 / 61.7 deg; stage gain 6.0 / 6.0 / 4.1 (vco_loop) | met |
-| input_gain | 250.9 / 213.9 / 234.2 MHz/V (adc_gain) | pending at ss_cold |
-| tuning_hd2, tuning_hd3 | HD2 -51.5 / -39.1 / -51.8 dBc, HD3 -59.8 / -88.1 / -52.6 dBc (tuning) | pending |
-| headroom, resistor_noise, no_slip_warm | 124.6 / 75.4 / 171 mV; 1.00; 0 slips | met |
+| centre_trimmed, mismatch | -1.51 / +0.90 / +1.17%, samples -1.17 to +1.55% (trim) | met |
+| startup | 6.25 / 6.19 / 9.12 ns (vco_start) | met |
+| vco_stability, stage_gain | 56.2 / 51.3 / 61.7 deg; stage gain 6.0 / 6.0 / 4.1 (vco_loop) | met |
+| input_gain | 254.6 / 219.5 / 238.7 MHz/V (adc_gain) | pending at ss_cold |
+| tuning_hd2 | -45.3 / -39.6 / -64.0 dBc (tuning) | pending at tt and ss_cold |
+| tuning_hd3 | -67.1 / -91.0 / -64.8 dBc (tuning) | met |
+| headroom, resistor_noise | 124.6 / 75.4 / 171.0 mV; 1.00 | met |
+| no_slip_warm | 0 slips at tt, with the lag 0.15 ns from the window's edge (adc_drift) | met |
 | sndr, agreement, cal_* | model and calibration logic not built | pending |
 
 input_gain, no_slip_warm, headroom, resistor_noise, stage_gain, the tuning and the lag margin rows are rows of the project's own configuration, beside the specification's. The VCO core also passes its own configuration, signoff/vco.toml: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match and start-up on the extracted netlist, with the planted layout fault caught. The converter's configuration plants a circuit fault, the start kick's gate on EN instead of its complement, which the layout script draws as the schematic says and vco_start catches on the extracted core.

@@ -1,6 +1,6 @@
 # Crossings
 
-CI judges the converter at tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The specification's ranges allow other combinations, so each block's shortest bench was run once at the crossings below with `make crossings` (review/crossings.toml, outside CI). The VCO is the extracted core, the other blocks are schematics. These are the results of that one run, with the code and layout of this cut.
+CI judges the converter at tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The specification's ranges allow other combinations, so each block's shortest bench was run once at the crossings below with `make crossings` (review/crossings.toml, outside CI). The VCO is the extracted core, the other blocks are schematics. These are the results of that one run, made with the circuits and layout of commit 43b6e13, before NB's strap was moved and the CKV buffer's tail was shortened. They have not been run again since.
 
 | corner | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|

@@ -25,7 +25,7 @@ The divider, phase detector, charge pumps (CP1 charging 1.13 times its discharge
 | reference | 10 uA sunk into IREF |
 | output | DOUT, one bit a clock period, valid after the clock's rising edge |
 
-The converter finds its trim code at zero input before it converts. Until the calibration logic lands, the converter decks make that search themselves: successive approximation from code 16, then the nearer of the result and the code above it, seven 42 ns trials. The judged window is 200 clock periods after 50 settling periods.
+The converter finds its trim code at zero input before it converts. Until the calibration logic lands, the converter decks make that search themselves: successive approximation from code 16, then the nearer of the result and the code above it, seven 42 ns trials, each timed from 15 ns after enable. The bias chain and replica loop run while EN is low, so the ring is settled by then: at code 19 and tt the frequency 15 ns after enable is within 0.1% of its value 250 ns later, and at code 14 and ss_cold within 0.1% of its value 380 ns later (scratch runs of the VCO fixture on the extracted core). The judged window is 200 clock periods after 50 settling periods.
 
 ## Ports
 
@@ -42,32 +42,42 @@ The converter finds its trim code at zero input before it converts. Until the ca
 
 ## Results
 
-From the sign-off run of a clean clone (schematic blocks around the extracted VCO core):
+From the sign-off run of commit c2c40db on a clean clone, whose circuits, benches and layout are those of this cut (schematic blocks around the extracted VCO core; that run's one failure was a pending row that no longer failed, since removed). The tuning curve and the phase lag in conversion, from the same run, are drawn below (`python3 -m wacringadc.plots` on the run's spec folder generates both PNGs).
 
 | row | figure (tt / ss_cold / ff_hot) | status |
 |---|---|---|
-| density_tt, density | density error 0.0008, 0.0017 at -50, +50 mV (tt); at most 0.0028 at any corner (adc_dc) | met |
+| density_tt, density | density error 0.0032, 0.0005 at -50, +50 mV (tt); at most 0.0033 at any corner (adc_dc) | met |
 | no_slip, no_slip_mismatch | 0 slips at every corner and in 4 samples (adc_sine) | met |
-| lag margins | low 1.36 / 1.48 / 1.34 ns, high 1.64 / 1.51 / 1.76 ns (adc_sine) | met |
+| lag margins | low 1.23 / 1.42 / 1.29 ns, high 1.92 / 1.44 / 2.09 ns (adc_sine) | met |
 | power | 2.30 mW at tt (adc_sine) | met |
-| centre_trimmed, mismatch | -0.71 / +1.11 / -0.52%, samples -1.42 to +1.34% (trim, extracted VCO) | met |
-| startup | 6.2 / 6.1 / 9.0 ns (vco_start, extracted VCO) | met |
-| vco_stability, stage_gain | 56.3 / 50.4 / 61.7 deg; stage gain 6.0 / 6.0 / 4.1 (vco_loop) | met |
-| input_gain | 250.9 / 213.9 / 234.2 MHz/V (adc_gain) | pending at ss_cold |
-| tuning_hd2, tuning_hd3 | HD2 -51.5 / -39.1 / -51.8 dBc, HD3 -59.8 / -88.1 / -52.6 dBc (tuning) | pending |
-| headroom, resistor_noise, no_slip_warm | 124.6 / 75.4 / 171 mV; 1.00; 0 slips | met |
+| centre_trimmed, mismatch | -1.51 / +0.90 / +1.17%, samples -1.17 to +1.55% (trim) | met |
+| startup | 6.25 / 6.19 / 9.12 ns (vco_start) | met |
+| vco_stability, stage_gain | 56.2 / 51.3 / 61.7 deg; stage gain 6.0 / 6.0 / 4.1 (vco_loop) | met |
+| input_gain | 254.6 / 219.5 / 238.7 MHz/V (adc_gain) | pending at ss_cold |
+| tuning_hd2 | -45.3 / -39.6 / -64.0 dBc (tuning) | pending at tt and ss_cold |
+| tuning_hd3 | -67.1 / -91.0 / -64.8 dBc (tuning) | met |
+| headroom, resistor_noise | 124.6 / 75.4 / 171.0 mV; 1.00 | met |
+| no_slip_warm | 0 slips at tt, with the lag 0.15 ns from the window's edge (adc_drift) | met |
 | sndr, agreement, cal_* | model and calibration logic not built | pending |
+
+![Tuning curve](tuning_curve.png)
+
+The tuning curve bends down at both ends at tt and ss_cold, so its second harmonic misses the -50 dBc target there. The VCO alone, fed by an ideal current into IV, bends the same way (doc/failures.md).
+
+![Phase lag in conversion](converter_lag.png)
+
+In the judged window the lag stays between 1.83 and 8.08 ns, inside the phase detector's window from 0.6 to 10 ns.
 
 ## VCO core
 
-The drawn core measures 95,915 um2 (doc/vco_layout.png, made by `layout/vco.py vco --png`). signoff/vco.toml finds no DRC error in the kit's KLayout deck or in Magic's rules, LVS matches 920 devices and 12 ports, and the extraction adds 5314 fF of wiring. Against the schematic, the extracted ring runs about 5% slower at code 16 at tt; the ring outputs' wiring (31 to 35 fF each) is the difference.
+The drawn core measures 95,915 um2 (doc/vco_layout.png, made by `layout/vco.py vco --png`). signoff/vco.toml finds no DRC error in the kit's KLayout deck or in Magic's rules, LVS matches (658 devices and 348 nets after netgen's merging), and the extraction adds 5302 fF of wiring. Against the schematic, the extracted ring runs about 5% slower at code 16 at tt; the ring outputs' wiring (31 to 35 fF each) is the difference.
 
 ![VCO core layout](vco_layout.png)
 
 ## Corners and crossings
 
-doc/crossings.md has each block's shortest bench at the crossings of supply, temperature, process and passives (`make crossings`). The V-to-I, divider, quantizer and charge pump hold their figures there. The VCO does not at the passive crossings: with resistors and capacitors high at 85 C its DAC tops out at 234 MHz, and with them low at -40 C it trims to code 1 with a 4.25% step. Both are listed in signoff/pending.
+doc/crossings.md has each block's shortest bench at the crossings of supply, temperature, process and passives (`make crossings`), run once on the previous layout and not since. The V-to-I, divider, quantizer and charge pump hold their figures there. The VCO does not at the passive crossings: with resistors and capacitors high at 85 C its DAC tops out at 234 MHz, and with them low at -40 C it trims to code 1 with a 4.25% step. Both are listed in signoff/pending.
 
 ## Simulation time
 
-A converter run on the extracted VCO took about 24 minutes of wall time with ten single-threaded runs sharing eight cores in the sign-off run, roughly 13 CPU minutes, over the 4 minutes that the plan allows. The whole CI run took about 65 minutes of wall time on eight cores while review runs shared the machine.
+A converter run on the extracted VCO takes about ten CPU minutes, against the four that the plan allows. The converter and VCO fixtures use ngspice's KLU solver, which cut a run by a third; a longer time step would cut more but slows the simulated ring (doc/failures.md). The whole CI run of commit c2c40db on a clean clone took 34 min 36 s of wall time and 210 CPU minutes on eight cores, against the 30 minutes budgeted. Both budgets stand in signoff/pending.

@@ -130,7 +130,7 @@ We sized the replica-biased stage on scratch runs of the ring with its replica l
 | 2 / 4, 16, loads at L = 1 um | | -32.6 | -46.3 |
 | 0.5 / 4, 16, 30k res_high_po across each load | -39.2 | -33.4 | -41.3 |
 
-A small diode half leaves the curve compressive and a large one expansive, and the crossover moves with the corner. The replica_dc bench shows why: the diode half carries 15% of the tail current at the low level at ss_cold, 28% at tt and 36% at ff_hot, because |VTP| sits much closer to VSW when cold. The wider pair helps at ss_cold, a larger VSW and longer loads do not, and a linear resistor across the load makes every corner compressive. We kept diode 2 um, bias device 4 um and pair 32 um. The tuning bench through the real V-to-I, now that it no longer reads the enable transient (see below), gives HD2 of -44.3 dBc at tt, -38.1 dBc at ss_cold and -62.4 dBc at ff_hot against the -50 dBc target (signoff sim tuning on the extracted VCO, see the pending list). The V-to-I is not the cause: with an ideal current into IV in place of it, the extracted VCO at tt and code 19 steps 6.38, 6.32, 6.31, 6.27, 6.20, 6.20 and 6.16 MHz per 2.6 uA from -7.8 to +10.4 uA, the same 3 to 4% fall in slope (scratch run), while VBP falls 7 mV a step as the replica loop holds the swing. The three recorded attempts at ss_cold are the load split, the pair width and the swing (VSW, load length, parallel resistor). What is left is a swing that tracks part of |VTP|, which changes the swing reference's topology and needs a review of the plan first.
+A small diode half leaves the curve compressive and a large one expansive, and the crossover moves with the corner. The replica_dc bench shows why: the diode half carries 15% of the tail current at the low level at ss_cold, 28% at tt and 36% at ff_hot, because |VTP| sits much closer to VSW when cold. The wider pair helps at ss_cold, a larger VSW and longer loads do not, and a linear resistor across the load makes every corner compressive. We kept diode 2 um, bias device 4 um and pair 32 um. The tuning bench through the real V-to-I, now that it no longer reads the enable transient (see below), gives HD2 of -45.3 dBc at tt, -39.6 dBc at ss_cold and -64.0 dBc at ff_hot against the -50 dBc target (sign-off run on the extracted VCO, see the pending list). The V-to-I is not the cause: with an ideal current into IV in place of it, the extracted VCO at tt and code 19 steps 6.38, 6.32, 6.31, 6.27, 6.20, 6.20 and 6.16 MHz per 2.6 uA from -7.8 to +10.4 uA, the same 3 to 4% fall in slope (scratch run), while VBP falls 7 mV a step as the replica loop holds the swing. The three recorded attempts at ss_cold are the load split, the pair width and the swing (VSW, load length, parallel resistor). What is left is a swing that tracks part of |VTP|, which changes the swing reference's topology and needs a review of the plan first.
 
 ### Enable edge kicked NB
 
@@ -138,11 +138,11 @@ The ring read 248.2 MHz 20 ns after enable at tt and code 19, and 252.8 MHz 250 
 
 ### Buffer tail's gate charge moved NB
 
-With NB's strap moved, ss_cold still read 250 MHz 15 ns after enable and 244 MHz 380 ns later at code 14, 2.3% lower, so the search chose a code whose settled centre was 2.4% low and the converter's lag sat 0.53 ns from the window's high edge (sign-off run of the previous commit). NB sank 10 mV within 10 ns of enable and then crept back over microseconds. The CKV buffer's tail, six NB units drawn as one W=48 L=8 device, fell into its linear region when the ring started: at ss_cold the ring's outputs sit near VDDA, so the buffer's common source is only about 0.5 V, and the tail's 3.3 pF gate took its channel charge from NB. The tail is now W=12 L=2, the same six units in W/L with the same degeneration, with a sixteenth of the gate area. The same scratch run (tuning fixture on the extracted core, ss_cold, code 14) reads 243.9 MHz at 16 ns and 243.6 MHz at 380 ns, and NB moves by less than 1 mV.
+With NB's strap moved, ss_cold still read 250 MHz 15 ns after enable and 244 MHz 380 ns later at code 14, 2.3% lower, so the search chose a code whose settled centre was 2.4% low and the converter's lag sat 0.53 ns from the window's high edge (sign-off run of the previous commit). NB sank 10 mV within 10 ns of enable and then crept back over microseconds. The CKV buffer's tail, six NB units drawn as one W=48 L=8 device, fell into its linear region when the ring started: at ss_cold the ring's outputs sit near VDDA, so the buffer's common source is only about 0.5 V, and the tail's 3.3 pF gate took its channel charge from NB. The tail is now W=12 L=2, the same six units in W/L with the same degeneration, with a sixteenth of the gate area. The same scratch run (tuning fixture on the extracted core, ss_cold, code 14) reads 243.9 MHz at 16 ns and 243.6 MHz at 380 ns, and NB moves by less than 1 mV. The tuning rows then read HD2 of -45.3, -39.6 and -64.0 dBc and HD3 of -67.1, -91.0 and -64.8 dBc at tt, ss_cold and ff_hot (sign-off run), so HD3 is met at every corner, and the converter's least lag margin at ss_cold is 1.42 ns.
 
 ### Warm-up against a centred trim
 
-With the enable transient gone, adc_drift slipped twice at tt: the code found at 27 C (19, 252.4 MHz) ran at 239.1 MHz once the die was at 47 C, and the lag reached 10.03 ns. The extracted VCO alone falls from 253.9 to 240.2 MHz over the same 20 K at code 19 (scratch run of the tuning fixture), about -2700 ppm/K. The old search read the ring 1.8% low at tt and so left the converter 1.8% above 250 MHz, on the side that the warm-up uses up, which is why the row passed before. A schematic scratch run at tt and code 19 splits the drift: the tail current rises 0.6%, VSW rises 1.2% with the res_high_po, and the frequency falls 5.5%, so the ring itself slows by 4.9% at the same current and swing. The pairs switch near weak inversion, where the input needed to steer the tail grows with kT/q, so each stage spends longer in transition as it warms. The lock point moves about 0.6 ns for each 1% of centre error (2 I2 dx T / I1), and the window leaves about 1.8 ns above the lag at tt (adc_sine). The plan's answer is the calibration logic's recalibration request at half a step, about 5 K of warm-up. Holding the 20 K row needs a tail current that rises with temperature, which changes the bias chain and goes through review first. The row is pending.
+With NB's strap moved but the old buffer tail, adc_drift slipped twice at tt: the code found at 27 C (19, 252.4 MHz) ran at 239.1 MHz once the die was at 47 C, and the lag reached 10.03 ns (sign-off run of that commit). The extracted VCO alone falls from 253.9 to 240.2 MHz over the same 20 K at code 19 (scratch run of the tuning fixture), about -2700 ppm/K. A schematic scratch run at tt and code 19 splits the drift: the tail current rises 0.6%, VSW rises 1.2% with the res_high_po, and the frequency falls 5.5%, so the ring itself slows by 4.9% at the same current and swing. The pairs switch near weak inversion, where the input needed to steer the tail grows with kT/q, so each stage spends longer in transition as it warms. The lock point moves about 0.6 ns for each 1% of centre error (2 I2 dx T / I1), and the window leaves about 1.8 ns above the lag at tt (adc_sine). The old search read the ring 1.8% low at tt and so left the converter 1.8% above 250 MHz, on the side that the warm-up uses up, which is why the row had passed. With the buffer tail mended as well (previous note), adc_drift gives 0 slips, but the lag comes within 0.15 ns of the 10 ns edge. The row is met with almost no margin. The plan's recalibration request at half a step, about 5 K of warm-up, is the answer in the product, and a tail current that rises with temperature would give the row room but changes the bias chain and goes through review first.
 
 ### Unit gates loaded IV
 
