@@ -50,7 +50,7 @@ The table keeps the case, its severity, the fix, the test or run that covers it,
      - blocks a row
      - Count both CKV edges; centre the untrimmed ring near 225 MHz at tt.
      - trim (prints the code, the local step and the span); cal_bench case
-     - Run (design runs, extracted VCO): codes 19, 13 to 15 and 14 at tt, ss_cold and ff_hot with steps of 2.9 to 3.6%. At the passive crossing with resistors and capacitors low and cold the code is 1 and the step 4.25% (doc/crossings.md, pending).
+     - Run (sign-off run of c2c40db, extracted VCO): trim finds codes 18, 15 and 14 at tt, ss_cold and ff_hot with local steps of 3.21, 3.40 and 3.16%, and codes 16 to 21 with steps of 3.10 to 3.48% in the eight mismatch samples. At the passive crossing with resistors and capacitors low and cold the code is 1 and the step 4.25% (doc/crossings.md, previous layout, pending).
    * - D6
      - A 9-bit Gray counter at 500 MHz misses timing in the slow library.
      - blocks a row
@@ -104,7 +104,7 @@ The table keeps the case, its severity, the fix, the test or run that covers it,
      - blocks a row at a crossing
      - Centre at 225 MHz at code 16; a fine trim of VSW if centre_trimmed misses at a crossing.
      - trim at every corner and at the crossings (make crossings)
-     - Run: the held-swing ring spreads less than planned at the CI corners (226, 260 and 268 MHz at code 16, extracted) but far more at the passive crossings (394 and 182 MHz). ff with passives high and hot misses by 6.6% at code 31 (pending, crossing_passives). The fine trim is not built.
+     - Run: the held-swing ring spreads less than planned at the CI corners (230.3, 260.5 and 268.7 MHz at code 16 at tt, ss_cold and ff_hot, vco_start, and a span from code 0 to 31 of 110.5 to 344.0, 112.1 to 369.8 and 152.1 to 382.3 MHz, trim, both in the sign-off run of c2c40db on the extracted VCO) but far more at the passive crossings (394 and 182 MHz, previous layout). ff with passives high and hot misses by 6.6% at code 31 (pending, crossing_passives). The fine trim is not built.
    * - R7
      - At VSW = 0.45 V the diode half stays off at ss_cold.
      - blocks a row
@@ -146,7 +146,7 @@ The table keeps the case, its severity, the fix, the test or run that covers it,
      - blocks a row if so
      - Smaller cascode, or re-centre.
      - trim on the extracted VCO
-     - Run: code 16 at 226, 260 and 268 MHz and code 31 at 338 MHz or more at tt, ss_cold and ff_hot (extracted). The case does not occur at the CI corners; it does at the high-passive crossings (R6).
+     - Run: code 16 at 230.3, 260.5 and 268.7 MHz and code 31 at 344.0 MHz or more at tt, ss_cold and ff_hot (sign-off run of c2c40db, extracted). The case does not occur at the CI corners; it does at the high-passive crossings (R6).
    * - V5
      - The cascode's VDS falls to about 80 mV at the slow, high-R crossing.
      - erodes margin

@@ -60,6 +60,8 @@ From the sign-off run of commit c2c40db on a clean clone, whose circuits, benche
 | no_slip_warm | 0 slips at tt, with the lag 0.15 ns from the window's edge (adc_drift) | met |
 | sndr, agreement, cal_* | model and calibration logic not built | pending |
 
+Untrimmed, the ring runs at 230.3, 260.5 and 268.7 MHz at code 16 at tt, ss_cold and ff_hot (vco_start). The trim bench's search picks codes 18, 15 and 14, where the local step is 3.21, 3.40 and 3.16%, and the DAC spans 110.5 to 344.0, 112.1 to 369.8 and 152.1 to 382.3 MHz from code 0 to 31 (trim). The converter decks' own search, with the whole converter loading CKV, picks codes 19, 15 and 14.
+
 ![Tuning curve](tuning_curve.png)
 
 The tuning curve bends down at both ends at tt and ss_cold, so its second harmonic misses the -50 dBc target there. The VCO alone, fed by an ideal current into IV, bends the same way (doc/failures.md).
