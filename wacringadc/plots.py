@@ -47,7 +47,7 @@ def plot_lag(run_folder, output, vdd=1.8):
     axis.set_xlabel("time (us)")
     axis.set_ylabel("phase lag e (ns)")
     axis.set_ylim(0, 11)
-    axis.set_title("Converter, 100 mV 1 MHz sine, tt, extracted VCO", fontsize=10)
+    axis.set_title("Converter, 100 mV 1 MHz sine, tt, schematic blocks and extracted VCO", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)

@@ -72,7 +72,7 @@ In the judged window the lag stays between 1.83 and 8.08 ns, inside the phase de
 
 ## VCO core
 
-The drawn core measures 95,915 um2 (doc/vco_layout.png, made by `layout/vco.py vco --png`). signoff/vco.toml finds no DRC error in the kit's KLayout deck or in Magic's rules, LVS matches (658 devices and 348 nets after netgen's merging), and the extraction adds 5302 fF of wiring. Against the schematic, the extracted ring runs about 5% slower at code 16 at tt; the ring outputs' wiring (31 to 35 fF each) is the difference.
+The drawn core measures 95,915 um2 (doc/vco_layout.png, made by `layout/vco.py vco --png`). signoff/vco.toml finds no DRC error in the kit's KLayout deck or in Magic's rules, LVS matches (658 devices and 348 nets after netgen's merging), and the extraction adds 5302 fF of wiring. Against the schematic, the extracted ring runs 4.6% slower at code 16 at tt (230.3 against 241.5 MHz, vco_start on the extracted core in the sign-off run and `signoff sim --schematic`); the ring outputs' wiring (31 to 35 fF each) is the difference.
 
 ![VCO core layout](vco_layout.png)
 
@@ -82,4 +82,4 @@ doc/crossings.md has each block's shortest bench at the crossings of supply, tem
 
 ## Simulation time
 
-A converter run on the extracted VCO takes about ten CPU minutes, against the four that the plan allows. The converter and VCO fixtures use ngspice's KLU solver, which cut a run by a third; a longer time step would cut more but slows the simulated ring (doc/failures.md). The whole CI run of commit c2c40db on a clean clone took 34 min 36 s of wall time and 210 CPU minutes on eight cores, against the 30 minutes budgeted. Both budgets stand in signoff/pending.
+A converter run on the extracted VCO takes about ten CPU minutes, against the four that the plan allows. The converter and VCO fixtures use ngspice's KLU solver, which cut a run by a third; a longer time step would cut more but slows the simulated ring (doc/failures.md). The whole CI run on a clean clone took 34 min 36 s of wall time and 210 CPU minutes on eight cores for commit c2c40db, and 30 min 12 s and 187 CPU minutes for commit 7a2a6ca, against the 30 minutes budgeted. Both budgets stand in signoff/pending.

@@ -134,15 +134,15 @@ A small diode half leaves the curve compressive and a large one expansive, and t
 
 ### Enable edge kicked NB
 
-The ring read 248.2 MHz 20 ns after enable at tt and code 19, and 252.8 MHz 250 ns later (scratch run of the tuning fixture on the extracted core). The trim search times its trials from 15 ns after enable and the tuning bench from 29 ns, so both read this transient. NB jumped 28 mV during the enable edge and then sank back through IREF's master over microseconds, dragging VL and the tail currents with it. The cause was the layout: NB's met3 strap ran beside EN's in the strap bank, 25 fF along the whole stack. NB's strap now sits between VSS and VDDA (0.06 fF to EN), and the same run reads 254.0 MHz at 20 ns and 252.9 MHz at 250 ns, so the search's window reads 0.4% high. The tuning rows moved with the fix, because the old curve mixed the transient into every point. At tt, ss_cold and ff_hot HD2 went from -51.5, -39.1 and -51.8 dBc to -44.3, -38.1 and -62.4 dBc, and HD3 from -59.8, -88.1 and -52.6 dBc to -81.5, -56.1 and -68.5 dBc (signoff sim tuning before and after).
+The ring read 248.2 MHz 20 ns after enable at tt and code 19, and 252.8 MHz 250 ns later (scratch run of the tuning fixture on the extracted core). The trim search times its trials from 15 ns after enable and the tuning bench from 29 ns, so both read this transient. NB jumped 28 mV during the enable edge and then sank back through IREF's master over microseconds, dragging VL and the tail currents with it. The cause was the layout: NB's met3 strap ran beside EN's in the strap bank, 25 fF along the whole stack. NB's strap now sits between VSS and VDDA (0.06 fF to EN), and the same run reads 254.0 MHz at 20 ns and 252.9 MHz at 250 ns, so the search's window reads 0.4% high. The tuning rows moved with the fix, because the old curve mixed the transient into every point. At tt, ss_cold and ff_hot HD2 went from -51.5, -39.1 and -51.8 dBc to -44.3, -38.1 and -62.4 dBc, and HD3 from -59.8, -88.1 and -52.6 dBc to -81.5, -56.1 and -68.5 dBc (signoff sim tuning before and after, extracted VCO).
 
 ### Buffer tail's gate charge moved NB
 
-With NB's strap moved, ss_cold still read 250 MHz 15 ns after enable and 244 MHz 380 ns later at code 14, 2.3% lower, so the search chose a code whose settled centre was 2.4% low and the converter's lag sat 0.53 ns from the window's high edge (sign-off run of the previous commit). NB sank 10 mV within 10 ns of enable and then crept back over microseconds. The CKV buffer's tail, six NB units drawn as one W=48 L=8 device, fell into its linear region when the ring started: at ss_cold the ring's outputs sit near VDDA, so the buffer's common source is only about 0.5 V, and the tail's 3.3 pF gate took its channel charge from NB. The tail is now W=12 L=2, the same six units in W/L with the same degeneration, with a sixteenth of the gate area. The same scratch run (tuning fixture on the extracted core, ss_cold, code 14) reads 243.9 MHz at 16 ns and 243.6 MHz at 380 ns, and NB moves by less than 1 mV. The tuning rows then read HD2 of -45.3, -39.6 and -64.0 dBc and HD3 of -67.1, -91.0 and -64.8 dBc at tt, ss_cold and ff_hot (sign-off run), so HD3 is met at every corner, and the converter's least lag margin at ss_cold is 1.42 ns.
+With NB's strap moved, ss_cold still read 250 MHz 15 ns after enable and 244 MHz 380 ns later at code 14, 2.3% lower, so the search chose a code whose settled centre was 2.4% low and the converter's lag sat 0.53 ns from the window's high edge (sign-off run of commit 774daa1, extracted VCO). NB sank 10 mV within 10 ns of enable and then crept back over microseconds. The CKV buffer's tail, six NB units drawn as one W=48 L=8 device, fell into its linear region when the ring started: at ss_cold the ring's outputs sit near VDDA, so the buffer's common source is only about 0.5 V, and the tail's 3.3 pF gate took its channel charge from NB. The tail is now W=12 L=2, the same six units in W/L with the same degeneration, with a sixteenth of the gate area. The same scratch run (tuning fixture on the extracted core, ss_cold, code 14) reads 243.9 MHz at 16 ns and 243.6 MHz at 380 ns, and NB moves by less than 1 mV. The tuning rows then read HD2 of -45.3, -39.6 and -64.0 dBc and HD3 of -67.1, -91.0 and -64.8 dBc at tt, ss_cold and ff_hot (sign-off run of c2c40db, extracted VCO), so HD3 is met at every corner, and the converter's least lag margin at ss_cold is 1.42 ns.
 
 ### Warm-up against a centred trim
 
-With NB's strap moved but the old buffer tail, adc_drift slipped twice at tt: the code found at 27 C (19, 252.4 MHz) ran at 239.1 MHz once the die was at 47 C, and the lag reached 10.03 ns (sign-off run of that commit). The extracted VCO alone falls from 253.9 to 240.2 MHz over the same 20 K at code 19 (scratch run of the tuning fixture), about -2700 ppm/K. A schematic scratch run at tt and code 19 splits the drift: the tail current rises 0.6%, VSW rises 1.2% with the res_high_po, and the frequency falls 5.5%, so the ring itself slows by 4.9% at the same current and swing. The pairs switch near weak inversion, where the input needed to steer the tail grows with kT/q, so each stage spends longer in transition as it warms. The lock point moves about 0.6 ns for each 1% of centre error (2 I2 dx T / I1), and the window leaves about 1.8 ns above the lag at tt (adc_sine). The old search read the ring 1.8% low at tt and so left the converter 1.8% above 250 MHz, on the side that the warm-up uses up, which is why the row had passed. With the buffer tail mended as well (previous note), adc_drift gives 0 slips, but the lag comes within 0.15 ns of the 10 ns edge. The row is met with almost no margin. The plan's recalibration request at half a step, about 5 K of warm-up, is the answer in the product, and a tail current that rises with temperature would give the row room but changes the bias chain and goes through review first.
+With NB's strap moved but the old buffer tail, adc_drift slipped twice at tt: the code found at 27 C (19, 252.4 MHz) ran at 239.1 MHz once the die was at 47 C, and the lag reached 10.03 ns (sign-off run of commit 774daa1, extracted VCO). The extracted VCO alone falls from 253.9 to 240.2 MHz over the same 20 K at code 19 (scratch run of the tuning fixture), about -2700 ppm/K. A schematic scratch run at tt and code 19 splits the drift: the tail current rises 0.6%, VSW rises 1.2% with the res_high_po, and the frequency falls 5.5%, so the ring itself slows by 4.9% at the same current and swing. The pairs switch near weak inversion, where the input needed to steer the tail grows with kT/q, so each stage spends longer in transition as it warms. The lock point moves about 0.6 ns for each 1% of centre error (2 I2 dx T / I1), and the window leaves about 1.8 ns above the lag at tt (adc_sine). The old search read the ring 1.8% low at tt and so left the converter 1.8% above 250 MHz, on the side that the warm-up uses up, which is why the row had passed. With the buffer tail mended as well (previous note), adc_drift gives 0 slips (sign-off run of c2c40db, extracted VCO), but the lag comes within 0.15 ns of the 10 ns edge. The row is met with almost no margin. The plan's recalibration request at half a step, about 5 K of warm-up, is the answer in the product, and a tail current that rises with temperature would give the row room but changes the bias chain and goes through review first.
 
 ### Unit gates loaded IV
 
