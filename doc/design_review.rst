@@ -50,7 +50,7 @@ The table keeps the case, its severity, the fix, the test or run that covers it,
      - blocks a row
      - Count both CKV edges; centre the untrimmed ring near 225 MHz at tt.
      - trim (prints the code, the local step and the span); cal_bench case
-     - Run (sign-off run of c2c40db, extracted VCO): trim finds codes 18, 15 and 14 at tt, ss_cold and ff_hot with local steps of 3.21, 3.40 and 3.16%, and codes 16 to 21 with steps of 3.10 to 3.48% in the eight mismatch samples. At the passive crossing with resistors and capacitors low and cold the code is 1 and the step 4.25% (doc/crossings.md, previous layout, pending).
+     - Run (sign-off run of c2c40db, extracted VCO): trim finds codes 18, 15 and 14 at tt, ss_cold and ff_hot with local steps of 3.21, 3.40 and 3.16%, and codes 16 to 21 with steps of 3.10 to 3.48% in the eight mismatch samples. At the passive crossing with resistors and capacitors low and cold the code is 1 and the step 4.19% (doc/crossings.md, make crossings on a25081f, extracted VCO, pending).
    * - D6
      - A 9-bit Gray counter at 500 MHz misses timing in the slow library.
      - blocks a row
@@ -104,7 +104,7 @@ The table keeps the case, its severity, the fix, the test or run that covers it,
      - blocks a row at a crossing
      - Centre at 225 MHz at code 16; a fine trim of VSW if centre_trimmed misses at a crossing.
      - trim at every corner and at the crossings (make crossings)
-     - Run: the held-swing ring spreads less than planned at the CI corners (230.3, 260.5 and 268.7 MHz at code 16 at tt, ss_cold and ff_hot, vco_start, and a span from code 0 to 31 of 110.5 to 344.0, 112.1 to 369.8 and 152.1 to 382.3 MHz, trim, both in the sign-off run of c2c40db on the extracted VCO) but far more at the passive crossings (394 and 182 MHz, previous layout). ff with passives high and hot misses by 6.6% at code 31 (pending, crossing_passives). The fine trim is not built.
+     - Run: the held-swing ring spreads less than planned at the CI corners (230.3, 260.5 and 268.7 MHz at code 16 at tt, ss_cold and ff_hot, vco_start, and a span from code 0 to 31 of 110.5 to 344.0, 112.1 to 369.8 and 152.1 to 382.3 MHz, trim, both in the sign-off run of c2c40db on the extracted VCO) but far more at the passive crossings (395.3 and 181.9 MHz, make crossings on a25081f, extracted). ff with passives high and hot misses by 5.7% at code 31 (pending, crossing_passives). The fine trim is not built.
    * - R7
      - At VSW = 0.45 V the diode half stays off at ss_cold.
      - blocks a row
@@ -152,7 +152,7 @@ The table keeps the case, its severity, the fix, the test or run that covers it,
      - erodes margin
      - A separate cascode bias.
      - vco_loop, trim at the crossings
-     - Run: the ss crossings trim within 0.7% with stage gains of 4.2 to 5.4. Not probed directly.
+     - Run (make crossings on a25081f, extracted): the ss crossings trim within 1.3% with stage gains of 4.2 to 5.4. The cascode's VDS was not probed directly.
    * - V6
      - At EN the cascode drains step and kick IV and the unit gates by about 22 mV.
      - erodes margin

@@ -78,7 +78,7 @@ The drawn core measures 95,915 um2 (doc/vco_layout.png, made by `layout/vco.py v
 
 ## Corners and crossings
 
-doc/crossings.md has each block's shortest bench at the crossings of supply, temperature, process and passives (`make crossings`), run once on the previous layout and not since. The V-to-I, divider, quantizer and charge pump hold their figures there. The VCO does not at the passive crossings: with resistors and capacitors high at 85 C its DAC tops out at 234 MHz, and with them low at -40 C it trims to code 1 with a 4.25% step. Both are listed in signoff/pending.
+doc/crossings.md has each block's shortest bench at the crossings of supply, temperature, process and passives (`make crossings`), run once on the current circuits and layout (commit a25081f). The V-to-I, divider, quantizer and charge pump hold their figures there. The VCO does not at the passive crossings: with resistors and capacitors high at 85 C its DAC tops out at 236 MHz and trims 5.7% low at code 31, and with them low at -40 C it trims to code 1 with a 4.19% step. Both are listed in signoff/pending.
 
 ## Simulation time
 
