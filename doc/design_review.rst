@@ -170,7 +170,7 @@ The table keeps the case, its severity, the fix, the test or run that covers it,
      - erodes margin
      - Pass the code into the decks, or cut runs.
      - CI time
-     - Confirmed and worse on the extracted VCO: a converter run takes about ten CPU minutes with the KLU solver, and the whole CI run took 34 min 36 s (commit c2c40db) and 30 min 12 s (commit 7a2a6ca) on eight cores (doc/failures.md, Converter runs on the extracted VCO). Open (pending, converter_run_time and ci_time).
+     - Confirmed and worse on the extracted VCO: a converter run takes about ten CPU minutes with the KLU solver, and the whole CI run took 34 min 36 s (commit c2c40db) and 30 min 12 s (commit 7a2a6ca) on eight cores, and 90 min 0 s (commit 2391dd2) on a slower eight-core machine (doc/failures.md, Converter runs on the extracted VCO). Open (pending, converter_run_time and ci_time).
    * - V9
      - At KV 270 MHz/V full scale shrinks below 200 mV.
      - minor

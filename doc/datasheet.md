@@ -82,4 +82,4 @@ doc/crossings.md has each block's shortest bench at the crossings of supply, tem
 
 ## Simulation time
 
-A converter run on the extracted VCO takes about ten CPU minutes, against the four that the plan allows. The converter and VCO fixtures use ngspice's KLU solver, which cut a run by a third; a longer time step would cut more but slows the simulated ring (doc/failures.md). The whole CI run on a clean clone took 34 min 36 s of wall time and 210 CPU minutes on eight cores for commit c2c40db, and 30 min 12 s and 187 CPU minutes for commit 7a2a6ca, against the 30 minutes budgeted. Both budgets stand in signoff/pending.
+A converter run on the extracted VCO takes about ten CPU minutes, against the four that the plan allows. The converter and VCO fixtures use ngspice's KLU solver, which cut a run by a third; a longer time step would cut more but slows the simulated ring (doc/failures.md). The whole CI run on a clean clone took 34 min 36 s of wall time and 210 CPU minutes on eight cores for commit c2c40db, and 30 min 12 s and 187 CPU minutes for commit 7a2a6ca, against the 30 minutes budgeted. On another eight-core machine (Xeon at 2.0 GHz) the run of commit 2391dd2, with the same circuits and figures, took 90 min 0 s and 542 CPU minutes, each converter run 28 to 32 minutes of wall time with eight at once. Both budgets stand in signoff/pending.

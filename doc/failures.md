@@ -170,7 +170,7 @@ The drawn VCO's frequency is linear in the summing-node current but not proporti
 
 ### Converter runs on the extracted VCO
 
-A converter run takes about ten CPU minutes on the extracted VCO, against three for the first cut and the four that the plan allows, because the core adds 274 unit cells and about 3100 wiring capacitors to every time step. Under a heavily loaded machine one run at ss_cold passed the 20 minutes that the converter benches allowed, so they now allow 45. Three ways to shorten it were timed on 300 ns of the converter at tt (scratch decks from the sign-off netlist, the extracted VCO at code 19), with the ring's frequency at zero input against a 20 ps step as the reference (252.39 MHz):
+A converter run takes about ten CPU minutes on the extracted VCO, against three for the first cut and the four that the plan allows, because the core adds 274 unit cells and about 3100 wiring capacitors to every time step. Under a heavily loaded machine one run at ss_cold passed the 20 minutes that the converter benches allowed, so they now allow 45. On the slower machine of the CI run of 2391dd2 a converter run took 28 to 32 minutes of wall time with eight at once, so the 45 minutes keep about a third in hand there. Three ways to shorten it were timed on 300 ns of the converter at tt (scratch decks from the sign-off netlist, the extracted VCO at code 19), with the ring's frequency at zero input against a 20 ps step as the reference (252.39 MHz):
 
 | change | time points | CPU s | ring frequency |
 |---|---|---|---|
