@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work (D0 to D8), and the project's own second review added R1 to R4. The VCO was then revised to replica-feedback bias, and a reviewer with only the specification, the revised plan and the first cut's figures added R5 to R9. The transistor design departed from that plan in five points (a full-current replica, tail cascodes behind the drawn DAC with IV lifted over the unit gates, the pumps held on their dummies while EN is low, the quantizer's local tail reference, and the V-to-I's gain set against the measured VCO). A reviewer who had only the specification and a description of those changes worked cases through them by hand and found V1 to V9.
+The plan was reviewed before circuit work (D0 to D8), and the project's own second review added R1 to R4. The VCO was then revised to replica-feedback bias, and a reviewer with only the specification, the revised plan and the first cut's figures added R5 to R9. The calibration logic's own review added C1 to C9 (last table). The transistor design departed from that plan in five points (a full-current replica, tail cascodes behind the drawn DAC with IV lifted over the unit gates, the pumps held on their dummies while EN is low, the quantizer's local tail reference, and the V-to-I's gain set against the measured VCO). A reviewer who had only the specification and a description of those changes worked cases through them by hand and found V1 to V9.
 
 The table keeps the case, its severity, the fix, the test or run that covers it, and what that run showed. Figures are from ``signoff sim`` design runs unless the row says otherwise; the datasheet has the sign-off run's figures.
 
@@ -44,19 +44,19 @@ The table keeps the case, its severity, the fix, the test or run that covers it,
      - blocks a row
      - EN clamps VINT to VREF and holds both pumps on their dummies, and the CLK/2 toggle is released by the first divider edge.
      - divider_tb; adc_sine with EN at four clock phases (make review-d4); model start-up from both rails
-     - divider_tb: 0 failures at every corner and crossing. Run D4 (below): 0 slips at all four phases. The model's start-up from both rails is not built.
+     - divider_tb: 0 failures at every corner and crossing. Run D4 (below): 0 slips at all four phases. Model (model bench design runs): from VREF the last slip is in period 5 at tt; from either rail over eight start phases 6 slips after cycle 30 at tt (last in period 34) and none at ss_cold or ff_hot. The rail case is open (pending, model_startup); the converter starts from VREF because EN clamps VINT.
    * - D5
      - A corner that trims to a low code meets a large step.
      - blocks a row
      - Count both CKV edges; centre the untrimmed ring near 225 MHz at tt.
      - trim (prints the code, the local step and the span); cal_bench case
-     - Run (sign-off run of c2c40db, extracted VCO): trim finds codes 18, 15 and 14 at tt, ss_cold and ff_hot with local steps of 3.21, 3.40 and 3.16%, and codes 16 to 21 with steps of 3.10 to 3.48% in the eight mismatch samples. At the passive crossing with resistors and capacitors low and cold the code is 1 and the step 4.19% (doc/crossings.md, make crossings on a25081f, extracted VCO, pending).
+     - Run (sign-off run of c2c40db, extracted VCO): trim finds codes 18, 15 and 14 at tt, ss_cold and ff_hot with local steps of 3.21, 3.40 and 3.16%, and codes 16 to 21 with steps of 3.10 to 3.48% in the eight mismatch samples. At the passive crossing with resistors and capacitors low and cold the code is 1 and the step 4.19% (doc/crossings.md, make crossings on a25081f, extracted VCO, pending). cal_bench, on the code sweep of the extracted VCO: the ff_hot curve moved half a step up and down still gives its best code, 0.40% and 0.39% off.
    * - D6
      - A 9-bit Gray counter at 500 MHz misses timing in the slow library.
      - blocks a row
      - Binary counters with registered Gray copies, CKV at 400 MHz.
-     - cal_flow
-     - Not run. The calibration logic is not built.
+     - cal_flow; cal_bench
+     - Run: cal_flow (design run) routes the logic with setup slack 0.199 ns and 1.794 ns and hold slack 0.399 ns and 0.161 ns at the slow and fast libraries with the 5% derate, 0 routing and antenna violations. The binary CKV counters are split into two 5-bit halves with a registered carry, and the platform's full-adder map is not used, because with it the counter missed 400 MHz in the slow library by 0.35 ns before wiring. cal_bench finds no trial above 400 MHz. Closed.
    * - D7
      - density_error is a count identity, so a slip or a dead V-to-I passes 0.02.
      - minor
@@ -73,14 +73,14 @@ The table keeps the case, its severity, the fix, the test or run that covers it,
      - A code found at start-up stops being valid as the die warms.
      - blocks a row
      - adc_drift finds its code at 27 C and converts at 47 C; the calibration logic must raise a recalibration request.
-     - no_slip_warm row
-     - Run in the sign-off run (datasheet).
+     - no_slip_warm row; cal_bench drift cases
+     - Run: no_slip_warm holds at tt (0.15 ns from the edge). The calibration logic's check, with the input held, raises recal for a drift of 0.7 of a step and not for 0.3 (cal_bench, fixed seeds). 0.7 of a step is about one count above the threshold, so a 40-seed scratch sweep missed it in 31 of 200 runs, and 0.8 of a step raised it in all (C1, C2).
    * - R2
      - No row holds the input's gain or polarity.
      - blocks a row
      - adc_gain at -50, 0 and +50 mV after the trim search, held to 225 to 275 MHz/V.
-     - input_gain row; tuning bench's KV
-     - Run: about 250, 215 and 234 MHz/V at tt, ss_cold and ff_hot (adc_gain and tuning, design runs). ss_cold misses (pending).
+     - input_gain row; tuning bench's KV; the model bench's model_slope row
+     - Run: about 250, 215 and 234 MHz/V at tt, ss_cold and ff_hot (adc_gain and tuning, design runs). The model bench reads 249.0, 219.1 and 237.9 MHz/V from its own tuning points (-0.4, -12.4 and -4.8%). ss_cold misses both rows (pending).
    * - R3
      - The IREF diode's noise reaches all of I_M.
      - blocks a row
@@ -92,13 +92,13 @@ The table keeps the case, its severity, the fix, the test or run that covers it,
      - blocks a row
      - The model takes ring phase noise from .noise of a stage and the replica.
      - model
-     - Not built.
+     - Run (model bench design runs): L(1 MHz) of -91.9, -90.6 and -91.2 dBc/Hz at tt, ss_cold and ff_hot from .noise, against -110.1 to -109.8 dBc/Hz from the power-and-swing formula. Most of it is VBP's flicker, which moves the swing of every stage. Alone it leaves 58.0, 55.7 and 57.2 dB of SNDR at 100 mV, against the -75 dBc budget (doc/error_budget.md). Open (pending, sndr).
    * - R5
      - With f proportional to I, a noise current at the summing node is referred through 100 uA/V, 7.6 dB worse.
      - blocks a row
      - I_M = 150 uA, IOP the difference of both sides, the IREF master enlarged.
      - noise_path at tt and ff_hot (make review-r5); model
-     - Run: -64.6 / -64.4 dBc. Gm ended at 104 uA/V, because the drawn VCO's slope is f0/(I_M - I0) with I0 near 25% of I_M. Open (pending, path_noise).
+     - Run: -64.6 / -64.4 dBc. Gm ended at 104 uA/V, because the drawn VCO's slope is f0/(I_M - I0) with I0 near 25% of I_M. The model bench's own .noise of the path leaves 64.6, 65.3 and 64.5 dB of SNDR at 100 mV at tt, ss_cold and ff_hot. Open (pending, path_noise).
    * - R6
      - f0 follows 1/(R C); the passive crossings need codes 9 and 31.
      - blocks a row at a crossing
@@ -187,3 +187,73 @@ These are make targets outside CI (review/review.toml). Their results:
 - D4 (``make review-d4``, schematic blocks around the extracted VCO, this cut): at tt with EN at 11, 13.5, 16 and 18.5 ns (0, 2.5, 5 and 7.5 ns after the clock edge at 11 ns) every run gave 0 slips; the least margins were 0.87 ns to the low edge (EN on the edge) and 1.58 ns to the high edge (7.5 ns after it). Two earlier attempts failed through bench faults (doc/failures.md, EN phase run read the start-up as the centre, and the same save-list fault as D3).
 - R5 (``make review-r5``): noise_path reads 41.8 uV rms and -64.6 dBc at tt, 42.5 uV rms and -64.4 dBc at ff_hot; the IREF master's share is -68.6 and -68.4 dBc.
 - R7 (``make review-r7``, schematic): the replica's diode half carries 14.3 uA of 90.9 uA (15.8%) at ss_cold and 35.6 uA of 94.8 uA (37.5%) at ff_hot; the replica's low level sits 1.9 mV below and 12.3 mV above VL.
+
+Review of the calibration logic
+-------------------------------
+
+The calibration logic is a new block with ports of its own, so it had the same review as the plan. A reviewer who had only the specification and a description of the logic (its ports, search, settling, monitor and flow constraints) worked cases through it, with a scratch counter of its own routed through the stock flow. The findings and what covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 24 16 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - C1
+     - After done the monitor counted while the converter converted, so +20 mV of DC input (+10 counts) raised recal with no drift, and an input could hide a real drift.
+     - blocks a row
+     - The free-running monitor is gone. A rising edge of the new input check raises hold_input, waits for settling, counts one window at the held code and compares.
+     - cal_bench: checks without drift, with 0.3 and with 0.7 of a step
+     - Mended. cal_bench: no request without drift or at 0.3 of a step, a request at 0.7.
+   * - C2
+     - The threshold was taken from the chosen code's own count, so the error could reach a whole step before a request.
+     - erodes margin
+     - recal when the check's count is more than half the step plus 2 counts from 500.
+     - cal_bench drift cases
+     - Mended, with about one count of margin at 0.7 of a step (R1).
+   * - C3
+     - Half a 3.2 to 3.4% step plus the count's error leaves about 0.1% of the 2% limit for the extracted VCO's departure from the curve, and a mismatched MSB carry at ss_cold's code 15 could exceed it.
+     - erodes margin
+     - A smaller step, or the fine trim of VSW (R6).
+     - trim with eight mismatch samples on the extracted VCO; cal_bench on the curves of make curves
+     - Confirmed as a margin, not a miss: centre_trimmed reads -1.51 / +0.90 / +1.17% and -1.17 to +1.55% over the samples (sign-off run of c2c40db). The step is the DAC's (D5, V1); not mended.
+   * - C4
+     - The reviewer's own routed counter missed 400 MHz in the slow library by 0.71 ns.
+     - blocks a row if so
+     - Count on CKV/2 toggles, or pipeline the counter.
+     - cal_flow
+     - The project's counter (halves with a registered carry, Gray of the next value, no full-adder map) routes with 0.199 ns of setup slack at the slow library (cal_flow design run). Closed, with a thin margin.
+   * - C5
+     - A dead CKV counts 0, every trial is kept and done rises at code 31 with no warning.
+     - minor
+     - A failure flag on an implausible final count.
+     - none
+     - Not mended; the start-up row (vco_start) covers a ring that does not start.
+   * - C6
+     - A start held high recalibrated every 685 cycles.
+     - minor
+     - start and check act on their rising edges.
+     - cal_bench: start held for 2000 cycles
+     - Mended. cal_bench: start held for 2000 cycles and check for 500 give one action each.
+   * - C7
+     - The neighbour's trial repeats the last rejected trial, one window more than needed.
+     - minor
+     - Keep the last rejected count.
+     - none
+     - Not mended; it costs 114 cycles once at start-up.
+   * - C8
+     - When the lower code was kept after measuring the upper, trim stepped back on the cycle that done rose.
+     - minor
+     - Wait the settling time after the final code before done.
+     - cal_bench: trim stable for 13 cycles before done
+     - Mended. A calibration that keeps the lower code takes 699 cycles, otherwise 686.
+   * - C9
+     - The asynchronous clock groups leave the Gray bits' skew unbounded.
+     - minor
+     - A max-delay on the Gray paths instead of the groups.
+     - none
+     - Not mended; the block is 164.5 um across and the skew budget is a whole CKV period (2.5 ns).

@@ -2,7 +2,7 @@
 
 wacringadc is a VCO-based second-order sigma-delta converter on SKY130 for a microcontroller's monitor channel. A three-stage differential ring VCO is the first integrator. A 2/3 divider, whose modulus is the output bit, and an XOR phase detector compare the VCO's phase with the 100 MHz clock, and a charge-pump integrator with a clocked comparator closes the loop. The bitstream density equals fVCO/fCLK - 2, so the input never sees the fed-back bits.
 
-Every figure below is a transistor simulation in ngspice with the kit's models and junction areas. The VCO core is drawn (layout/vco.py) and its figures come from its extracted netlist (capacitance only); the other blocks are schematics with estimated wire loads. Unless a figure names another run, it comes from the sign-off run of a clean clone (`signoff run` on signoff/wacringadc.toml and signoff/vco.toml, started by .ci/run). The behavioural model and the calibration logic are not built yet, so there is no SNDR figure.
+Each figure below is tagged by where it comes from. Transistor figures are ngspice simulations with the kit's models and junction areas. The VCO core is drawn (layout/vco.py) and its figures come from its extracted netlist (capacitance only), while the other blocks are schematics with estimated wire loads. Model figures come from the loop model (wacringadc/model.py) with parameters from the same corner's block runs. Logic figures come from the calibration logic's Icarus testbench and from the stock OpenROAD flow. Unless a figure names another run, transistor figures come from the sign-off run of commit c2c40db on a clean clone, and model and logic figures from design runs (`signoff sim`) of this cut.
 
 ## The design
 
@@ -58,7 +58,13 @@ From the sign-off run of commit c2c40db on a clean clone, whose circuits, benche
 | tuning_hd3 | -67.1 / -91.0 / -64.8 dBc (tuning) | met |
 | headroom, resistor_noise | 124.6 / 75.4 / 171.0 mV; 1.00 | met |
 | no_slip_warm | 0 slips at tt, with the lag 0.15 ns from the window's edge (adc_drift) | met |
-| sndr, agreement, cal_* | model and calibration logic not built | pending |
+| sndr (model) | peak 48.1 / 44.3 / 54.9 dB at 50 / 40 / 100 mV (model) | pending |
+| model_slope (model) | -0.4 / -12.4 / -4.8% from 250 MHz/V (model) | pending at ss_cold |
+| model lag margins (model) | low 2.16 / 1.48 / 1.16 ns, high 0.95 / 1.71 / 1.95 ns (model) | met |
+| model_startup (model) | 6 / 0 / 0 slips after cycle 30, VINT from either rail (model) | pending at tt |
+| agreement | density at +50 mV, model against transistors: 0.0008 at tt (0.664 against 0.665 at code 19, agreement design run); the sign-off run gives every corner | met at tt |
+| cal_bench, cal_reset (logic) | 0 failures, 0 unknown outputs (cal_bench on the curves of make curves) | met |
+| cal slack and route (logic) | setup 0.199 / 1.794 ns and hold 0.399 / 0.161 ns at the slow / fast library, 0 routing and antenna violations (cal_flow) | met |
 
 Untrimmed, the ring runs at 230.3, 260.5 and 268.7 MHz at code 16 at tt, ss_cold and ff_hot (vco_start). The trim bench's search picks codes 18, 15 and 14, where the local step is 3.21, 3.40 and 3.16%, and the DAC spans 110.5 to 344.0, 112.1 to 369.8 and 152.1 to 382.3 MHz from code 0 to 31 (trim). The converter decks' own search, with the whole converter loading CKV, picks codes 19, 15 and 14.
 
@@ -69,6 +75,64 @@ The tuning curve bends down at both ends at tt and ss_cold, so its second harmon
 ![Phase lag in conversion](converter_lag.png)
 
 In the judged window the lag stays between 1.83 and 8.08 ns, inside the phase detector's window from 0.6 to 10 ns.
+
+## Model
+
+The model steps the loop once per clock period: the VCO's phase through the cubic fit of its tuning points, the 2/3 divider and its modulus flop, the detector's lag, the pumps' current into VINT in each switch state, IFF and the quantizer. Its parameters come from the corner's own block runs in the model bench (benches/model.py, wacringadc/blocks.py): seven tuning points at the code that the decks' own search finds, the pump table at VREF and VREF +/- 0.3 V with IFF's gain and the integrator's capacitance, the quantizer's offset from a slow ramp, and two noise estimates from .noise. The input path's noise is the bias block, V-to-I and summing node referred to the input. The ring's own noise is the crossing jitter of stage 1's output, from its .noise at bias points inside the transition and its slope in the tuning runs, plus VBP's noise, which moves the swing of every stage. Both are estimates, since ngspice has no periodic noise analysis, and the noise is drawn from a fixed seed.
+
+| figure (model) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| code, centre at zero input | 18, 246.04 MHz | 15, 251.88 MHz | 14, 252.79 MHz |
+| KV, slope of the fit | 249.0 MHz/V | 219.1 MHz/V | 237.9 MHz/V |
+| HD2, HD3 of the fit at 100 mV | -45.3, -69.2 dBc | -39.6, -82.3 dBc | -63.1, -64.5 dBc |
+| IFF gain, integrator capacitance | 59.5 uA/V, 2.35 pF | 55.8 uA/V, 2.60 pF | 65.0 uA/V, 2.10 pF |
+| CP1 charge to discharge, lock lag e0 | 1.144, 5.34 ns | 1.183, 5.42 ns | 1.111, 5.26 ns |
+| ring L(1 MHz), estimate from .noise | -91.9 dBc/Hz | -90.6 dBc/Hz | -91.2 dBc/Hz |
+| input path noise, 0.1 to 100 kHz | 44.7 uV rms | 41.5 uV rms | 45.5 uV rms |
+| peak SNDR over 100 kHz (amplitude) | 48.1 dB (50 mV) | 44.3 dB (40 mV) | 54.9 dB (100 mV) |
+| SNDR at 100 mV | 45.0 dB | 39.5 dB | 54.9 dB |
+
+doc/error_budget.md splits the SNDR into its sources and the window into its terms. The row misses at every corner. The tuning curve's second harmonic and the ring's own noise are the largest terms.
+
+![SNDR against amplitude and the spectrum at the peak, model at tt](sndr.png)
+
+## Calibration logic
+
+The calibration logic (rtl/wacringadc_cal.sv) finds the trim code at zero input. It counts CKV on both edges over windows of 100 clock cycles, so 250 MHz reads 500, runs a successive approximation from code 16 that keeps a trial while its count is at most 500, then measures the code above the result and keeps the nearer of the two. This is the decks' own search, and fed the trim bench's per-code frequencies at tt, ss_cold and ff_hot it picks the same codes 18, 15 and 14 (tests/test_cal.py). Each code change waits 13 cycles, 10 for the VCO and 3 for the synchroniser, and when the lower code wins the logic waits again before done rises, so a calibration takes 686 clock cycles (6.86 us), or 699 when the lower code is kept. The code is then held.
+
+A check, started by a rising edge of check once done is high, tests whether the held code is still the best one. It raises hold_input, waits 13 cycles, counts one window and raises recal if the count is more than half the step between the chosen code and its neighbour, plus 2 counts, away from 500. The input must be held at zero while hold_input is high, because it moves the count by about 0.5 count per mV. A check takes 116 cycles and leaves done high.
+
+| port | direction | use |
+|---|---|---|
+| clk | in | 100 MHz converter clock |
+| rst_n | in | asynchronous reset, active low, released through two flops |
+| ckv | in | CKV, asynchronous to clk, up to 400 MHz |
+| start | in | a rising edge starts a calibration while idle or done |
+| check | in | a rising edge starts a check while done |
+| trim[4:0] | out | TRIM4 to TRIM0 |
+| hold_input | out | high while calibrating or checking, for the input to be held at zero |
+| done | out | code chosen and held |
+| recal | out | a check found the held code off by more than half a step, held until the next start |
+
+| state | cycles | action |
+|---|---|---|
+| IDLE | | after reset, after done, and between checks |
+| SETTLE | 13 | the new code settles and the window's first count passes the synchroniser |
+| WINDOW | 100 | two 10-bit CKV counters (rising and falling edges) run, their registered Gray copies are sampled at both ends |
+| DECIDE | 1 | keep or drop the trial bit, choose the next code or the neighbour, finish, or compare a check |
+
+The testbench (tb/wacringadc_cal_tb.sv, run by tb/cal_bench.py) drives a behavioural CKV that follows f(code) from tb/curves.txt, the model bench's code sweep of the extracted VCO at tt, ss_cold and ff_hot (`make curves`). It checks the chosen code against each curve's best code and its residual against 2% (-1.52, +0.83 and +1.20%), the ff_hot curve moved half a step up and down (-0.40 and -0.39%), checks with no drift, with 0.3 of a step (no request) and with 0.7 of a step (a request), a start or check held high (one action only), trim steady for 13 cycles before done, no trial above 400 MHz, and every output known after reset. A drift of 0.7 of a step sits about one count above the threshold, so in a 40-seed scratch sweep of the bench's start phases it was missed in 31 of 200 runs, while 0.8 of a step raised recal in all of them. The stock OpenROAD flow (flow/cal_flow.py, `make flow`) routes the block on sky130hd in a 164.5 by 164.5 um die with 1469 cells, timed one corner at a time with the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries and a 5% derate. The flow's `make lvs` fails as installed, so the script stops before it.
+
+## Area
+
+| block | area (um2) | source |
+|---|---|---|
+| VCO core | 95,915 | extracted layout |
+| V-to-I | about 56,000 | estimate, twice the gate area plus the resistors |
+| charge pump | about 5,500 | estimate, with 2,028 um2 of MIM |
+| bias, quantizer, divider | about 4,500 | estimate |
+| calibration logic | 27,057 | routed die (cal_flow) |
+| total | about 190,000 | |
 
 ## VCO core
 
@@ -81,5 +145,7 @@ The drawn core measures 95,915 um2 (doc/vco_layout.png, made by `layout/vco.py v
 doc/crossings.md has each block's shortest bench at the crossings of supply, temperature, process and passives (`make crossings`), run once on the current circuits and layout (commit a25081f). The V-to-I, divider, quantizer and charge pump hold their figures there. The VCO does not at the passive crossings: with resistors and capacitors high at 85 C its DAC tops out at 236 MHz and trims 5.7% low at code 31, and with them low at -40 C it trims to code 1 with a 4.19% step. Both are listed in signoff/pending.
 
 ## Simulation time
+
+The model bench takes about 15 CPU minutes a corner on an eight-core Xeon at 2.0 GHz, most of it the trim search and seven tuning runs on the extracted VCO, against the 5 that the plan allows. cal_bench takes about 4 s. cal_flow took 11.5 minutes of wall time and about 18.5 CPU minutes, against the 15 that the plan allows.
 
 A converter run on the extracted VCO takes about ten CPU minutes, against the four that the plan allows. The converter and VCO fixtures use ngspice's KLU solver, which cut a run by a third; a longer time step would cut more but slows the simulated ring (doc/failures.md). The whole CI run on a clean clone took 34 min 36 s of wall time and 210 CPU minutes on eight cores for commit c2c40db, and 30 min 12 s and 187 CPU minutes for commit 7a2a6ca, against the 30 minutes budgeted. On another eight-core machine (Xeon at 2.0 GHz) the run of commit 2391dd2, with the same circuits and figures, took 90 min 0 s and 542 CPU minutes, each converter run 28 to 32 minutes of wall time with eight at once. Both budgets stand in signoff/pending.

@@ -235,3 +235,48 @@ Driving BIT straight from the latch nodes through a PMOS reached 0.30 ns, but a 
 ## Charge pump ratio
 
 CP1's source is now 1.13 times its sink (XMU1 W=22.8 over 8.8 um of res_high_po), which puts the lock point at the window's centre. 10k/1.13 (l=8.85) read 1.128 because of end resistance. cp_dc reads 1.130, 1.134 and 1.127 at tt, ss_cold and ff_hot, and a scratch sweep of VINT over VREF +/- 0.3 V stays within 1.120 to 1.138.
+
+## Model bench
+
+### Tuning points from one staircase run
+
+To save the model bench a start-up per input, we first stepped the input through seven levels in one transient, 50 ns a level with 14 ns to settle. At tt the points came out compressed at the low end and about 12 MHz high at zero input (263.4 MHz where the search had measured 250.8 MHz at the same code), because the replica loop takes tens of nanoseconds to follow a step of IV, and the search's trials had also run with the first level applied. Each input is now its own run from enable, as in the tuning bench, and the model bench's zero-input point matches the tuning bench's (246.04 MHz at code 18, tt).
+
+### Code sweep measure past the trial's end
+
+The first `make curves` stopped at tt, because a 42 ns trial asked for four periods after 16 ns and code 0 runs at 110 MHz. The sweep now times three periods in 48 ns trials.
+
+### Pump levels lost between analyses
+
+The pump table's deck kept VREF's levels as vectors, which ngspice drops with the plot of the analysis that made them, so every later point failed. The levels are now kept as shell variables.
+
+### Ring noise with the stage's flicker upconverted
+
+The first ring-noise estimate integrated the stage's noise current over the whole transition and carried the stage's flicker into frequency noise. At tt it gave L(1 MHz) = -87.3 dBc/Hz and an in-band frequency noise ten times the input path's. A symmetric differential stage turns little of its own flicker into phase noise, and the transition's noise is better taken as the node's noise voltage over the crossing slope. The estimate now uses the node's whole .noise integral at the bias points inside the transition and a white spectrum for the stage, and keeps VBP's whole spectrum, which moves the swing of every stage together. It reads -91.9 dBc/Hz at tt, of which the stage is a quarter.
+
+### Peak SNDR below 56 dB
+
+The model reads a peak SNDR of 48.1 dB at 50 mV at tt and 44.3 dB at 40 mV at ss_cold (design runs, `signoff sim` of the model bench on the extracted VCO). Alone at 100 mV, the tuning curve's second harmonic gives 45.3 and 39.6 dB, the ring's own noise 58.0 and 55.7 dB and the input path's noise 64.6 and 65.3 dB. The ring's in-band noise is the flicker of VBP, which sets the swing of every stage, so it reaches the frequency at f0/VSW, about 340 MHz/V, and the input through 1.36 V/V. A schematic .noise of VBP at tt, integrated from 1 to 100 kHz, gives 39.1 uV, of which the replica's two load devices (W=4 and 2, L=0.35, the ring's own load sizes) and the swing amplifier's NMOS mirror (W=2, L=2) are most.
+
+- Attempt 1, the swing amplifier's mirror at W=8, L=8 (schematic .noise of VBP at tt, a scratch run): 29.9 uV, 2.3 dB less, which would move the ring's term to about -60 dBc and the peak by about 1 dB. Not kept, because it does not reach the row and the replica's loads, which must match the ring's, remain.
+- The tuning curve's second harmonic, the largest term, has its own three recorded attempts (Load split and the tuning curve, above).
+
+The row stays open. The peak goes as (SNR + |HD2|)/2 - 3 dB, so meeting 56 dB needs the second harmonic near -55 dBc and the noise near -66 dBc together. The pseudo-differential pair of VCOs that the specification names as later work cancels the even-order error, and a replica with longer loads in both the ring and the replica would cut VBP's flicker at the cost of the centre frequency.
+
+### Model start-up from the rails
+
+With VINT started at 0 V or at VDDA, the model slips until period 34 at tt over eight start phases, 6 slips after cycle 30 in all (model_startup). The pumps need about ten periods to bring VINT from a rail to VREF, and the loop then settles. The converter never starts there, because EN low clamps VINT to VREF, and from VREF the model's last slip is in period 5. ss_cold is clean from both rails. The row stays open.
+
+## Calibration logic
+
+### Window count in one cycle
+
+The first cut of the logic computed each window's count (two Gray-to-binary conversions, two differences and their sum) and the search's compare in the same clk cycle. A rough timing check with generic mapping and no placement read -10.8 ns of setup slack at the slow corner, and the first flow run -7.6 ns. The conversions and the count are now registered, and a one-cycle decide state follows the window.
+
+### Counter at 400 MHz
+
+With the platform's full-adder map the 10-bit CKV counter missed 400 MHz at the slow library by 0.35 ns before wiring. Each counter is now two 5-bit halves whose carry comes from a flop that marks a full low half, and the flow lets abc build the adders. The routed block keeps 0.199 ns of setup slack at the slow library with the 5% derate (cal_flow).
+
+### Monitor during conversion
+
+The first logic kept counting windows after done while the converter converted, to raise recal on a drift. The input moves the count by about 0.5 count per mV, so a 20 mV DC input raised recal with no drift, and the threshold was taken from the chosen code's count rather than from the target. The monitor now runs only on a check request, with the input held at zero, and compares against the target (C1 and C2 in doc/design_review.rst).
