@@ -1,20 +1,14 @@
-wacringadc converter gain: VCO frequency at -50, 0 and +50 mV after the trim search
-
-* enable 1 ns after a clock edge
-.param en_at=2n
+wacringadc converter gain: VCO frequency at -50, 0 and +50 mV
 
 .include $ROOT/benches/converter.spice
 
-* differential input {step}, held at zero during the search
+* differential input {step}
 .param step=0
-Vinp inp_source 0 {1.0 + run*step/2}
-Vinn inn_source 0 {1.0 - run*step/2}
-
-.include $ROOT/benches/trim_search.spice
+Vinp inp_source 0 {1.0 + step/2}
+Vinn inn_source 0 {1.0 - step/2}
 
 * one 62 ns run a step, frequency over four periods after 30 ns
 .control
-alterparam run = 1
 set frequencies = ( )
 foreach value -0.05 0 0.05
   alterparam step = $value

@@ -6,9 +6,6 @@
 * ngspice has no .noise with KLU, so the noise benches stay off this fixture.
 .options klu
 
-* trim code and input switch, moved by the search with alterparam
-.param code=16 run=0
-
 * supplies
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}

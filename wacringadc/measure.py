@@ -327,6 +327,14 @@ def main(argv=None):
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1
 
+    return print_converter(figures, needs_density=args.figure == "adc_dc")
+
+
+def print_converter(figures, needs_density):
+    """Prints one run's converter figures; 1 where a density was needed and a slip
+    left none."""
+    import sys
+
     _print("cycle_slips", figures["cycle_slips"])
     _print("vco_ratio", figures["vco_ratio"])
     if "kv_from_centre_mhz_per_v" in figures:
@@ -337,7 +345,7 @@ def main(argv=None):
     if "density" in figures:
         _print("density", figures["density"])
         _print("density_error", figures["density_error"])
-    elif args.figure == "adc_dc":
+    elif needs_density:
         print(f"measurement failed: the window holds {figures['cycle_slips']} cycle slips, "
               "so it has no density", file=sys.stderr)
         return 1
