@@ -4,37 +4,32 @@
 * The resistor is two straight segments, as drawn, so the schematic and the
 * extracted netlist carry the same heads.
 .subckt vco_unit D G VSS
-XM D G s VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=2 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ lvt keeps IV low at ss_cold; short, so 274 gates load the mirror with about 6 pF
-XR1 s m VSS sky130_fd_pr__res_high_po w=0.35 l=22.5 $ 46k in all, 0.12 V at the 2.58 uA of code 16, all the cascode leaves
+XM D G s VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=2 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ lvt keeps IV low at ss_cold; short, so the DAC and master gates load the mirror with about 6 pF
+XR1 s m VSS sky130_fd_pr__res_high_po w=0.35 l=22.5 $ 47k in all, 0.11 V at tt's 2.4 uA a unit, all the cascode leaves
 XR2 m VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
 .ends vco_unit
 
-* 5-bit DAC: 23 fixed units and 1 to 16 switched units
+* fixed part of the DAC and summing master as wide devices
+* Each keeps the units' current density (W over 1.25 um units) and their
+* degeneration drop. The kit bins the lvt device by width, so at the same
+* gate a 1.25 um unit gives 9 % less current than its share of a wide device
+* at tt (12 % at ss_cold, 6 % at ff_hot), while a fixed part keeps its share
+* of the master within 1.5 %.
+.subckt vco_fixed D G VSS
+XM D G s VSS sky130_fd_pr__nfet_01v8_lvt w=14.375 l=2 nf=1 ad=4.169 as=4.169 pd=29.33 ps=29.33 $ 11.5 units
+XR1 s VSS VSS sky130_fd_pr__res_high_po w=1.41 l=16.42 $ 4.06k, the unit's 46.7k over 11.5
+.ends vco_fixed
+
+.subckt vco_master D G VSS
+XM D G s VSS sky130_fd_pr__nfet_01v8_lvt w=18.125 l=2 nf=1 ad=5.256 as=5.256 pd=36.83 ps=36.83 $ 14.5 units
+XR1 s VSS VSS sky130_fd_pr__res_high_po w=1.41 l=12.78 $ 3.22k, the unit's 46.7k over 14.5
+.ends vco_master
+
+* 5-bit DAC: a fixed part of 23 units and 1 to 16 switched units
 .subckt vco_dac T TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IV VSS
-* fixed part
-XF01 T IV VSS vco_unit
-XF02 T IV VSS vco_unit
-XF03 T IV VSS vco_unit
-XF04 T IV VSS vco_unit
-XF05 T IV VSS vco_unit
-XF06 T IV VSS vco_unit
-XF07 T IV VSS vco_unit
-XF08 T IV VSS vco_unit
-XF09 T IV VSS vco_unit
-XF10 T IV VSS vco_unit
-XF11 T IV VSS vco_unit
-XF12 T IV VSS vco_unit
-XF13 T IV VSS vco_unit
-XF14 T IV VSS vco_unit
-XF15 T IV VSS vco_unit
-XF16 T IV VSS vco_unit
-XF17 T IV VSS vco_unit
-XF18 T IV VSS vco_unit
-XF19 T IV VSS vco_unit
-XF20 T IV VSS vco_unit
-XF21 T IV VSS vco_unit
-XF22 T IV VSS vco_unit
-XF23 T IV VSS vco_unit
+* fixed part, two halves drawn on either side of the array
+XF1 T IV VSS vco_fixed
+XF2 T IV VSS vco_fixed
 
 * bit 0
 XB0U01 D0 IV VSS vco_unit
@@ -87,75 +82,21 @@ XS4 T TRIM4 D4 VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=1 ad=1.9488 as=1.948
 
 .subckt vco IV TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN CKV NB VDDA VDDD VSS
 
-* summing master, 58 units
-* IV sits 0.15 V above the units' gates, and the tail cascodes take their gates
-* from it, so the DAC units keep about 0.4 V on their drains.
-XRX IV ivg VSS sky130_fd_pr__res_high_po w=1.41 l=4 $ about 1k, 0.15 V at 150 uA
-XM01 ivg ivg VSS vco_unit
-XM02 ivg ivg VSS vco_unit
-XM03 ivg ivg VSS vco_unit
-XM04 ivg ivg VSS vco_unit
-XM05 ivg ivg VSS vco_unit
-XM06 ivg ivg VSS vco_unit
-XM07 ivg ivg VSS vco_unit
-XM08 ivg ivg VSS vco_unit
-XM09 ivg ivg VSS vco_unit
-XM10 ivg ivg VSS vco_unit
-XM11 ivg ivg VSS vco_unit
-XM12 ivg ivg VSS vco_unit
-XM13 ivg ivg VSS vco_unit
-XM14 ivg ivg VSS vco_unit
-XM15 ivg ivg VSS vco_unit
-XM16 ivg ivg VSS vco_unit
-XM17 ivg ivg VSS vco_unit
-XM18 ivg ivg VSS vco_unit
-XM19 ivg ivg VSS vco_unit
-XM20 ivg ivg VSS vco_unit
-XM21 ivg ivg VSS vco_unit
-XM22 ivg ivg VSS vco_unit
-XM23 ivg ivg VSS vco_unit
-XM24 ivg ivg VSS vco_unit
-XM25 ivg ivg VSS vco_unit
-XM26 ivg ivg VSS vco_unit
-XM27 ivg ivg VSS vco_unit
-XM28 ivg ivg VSS vco_unit
-XM29 ivg ivg VSS vco_unit
-XM30 ivg ivg VSS vco_unit
-XM31 ivg ivg VSS vco_unit
-XM32 ivg ivg VSS vco_unit
-XM33 ivg ivg VSS vco_unit
-XM34 ivg ivg VSS vco_unit
-XM35 ivg ivg VSS vco_unit
-XM36 ivg ivg VSS vco_unit
-XM37 ivg ivg VSS vco_unit
-XM38 ivg ivg VSS vco_unit
-XM39 ivg ivg VSS vco_unit
-XM40 ivg ivg VSS vco_unit
-XM41 ivg ivg VSS vco_unit
-XM42 ivg ivg VSS vco_unit
-XM43 ivg ivg VSS vco_unit
-XM44 ivg ivg VSS vco_unit
-XM45 ivg ivg VSS vco_unit
-XM46 ivg ivg VSS vco_unit
-XM47 ivg ivg VSS vco_unit
-XM48 ivg ivg VSS vco_unit
-XM49 ivg ivg VSS vco_unit
-XM50 ivg ivg VSS vco_unit
-XM51 ivg ivg VSS vco_unit
-XM52 ivg ivg VSS vco_unit
-XM53 ivg ivg VSS vco_unit
-XM54 ivg ivg VSS vco_unit
-XM55 ivg ivg VSS vco_unit
-XM56 ivg ivg VSS vco_unit
-XM57 ivg ivg VSS vco_unit
-XM58 ivg ivg VSS vco_unit
+* summing master, 58 units in four parts
+* IV sits 0.17 V above the master's gate at tt, and the tail cascodes take their gates
+* from it, so the DAC keeps about 0.4 V on its drains.
+XRX IV ivg VSS sky130_fd_pr__res_high_po w=1.41 l=4 $ 1.2k
+XM1 ivg ivg VSS vco_master
+XM2 ivg ivg VSS vco_master
+XM3 ivg ivg VSS vco_master
+XM4 ivg ivg VSS vco_master
 
-* base current, 150 uA into IV
-XMBN bd NB sbn VSS sky130_fd_pr__nfet_01v8 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ five NB units, 50 uA
-XRBN sbn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5.7 $ 30k over 5
+* base current, 141 uA into IV at tt
+XMBN bd NB sbn VSS sky130_fd_pr__nfet_01v8 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ five NB units, 47 uA at tt
+XRBN sbn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5.7 $ 6.6k; the heads keep it above the NB unit's 30k over 5
 XMBD bd bd sbd VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ wide for a low VSDSAT, so the copies stay saturated with IV at 1.1 V
-XRBD VDDA sbd VSS sky130_fd_pr__res_high_po w=1.41 l=8 $ 2k, 0.1 V at 50 uA
-XMBO1 IV bd sbo1 VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ three copies of the diode, 150 uA in all
+XRBD VDDA sbd VSS sky130_fd_pr__res_high_po w=1.41 l=8 $ 2.1k, 0.1 V at 47 uA
+XMBO1 IV bd sbo1 VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ three copies of the diode
 XRBO1 VDDA sbo1 VSS sky130_fd_pr__res_high_po w=1.41 l=8
 XMBO2 IV bd sbo2 VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=1 ad=58 as=58 pd=400.58 ps=400.58
 XRBO2 VDDA sbo2 VSS sky130_fd_pr__res_high_po w=1.41 l=8
@@ -238,10 +179,14 @@ XMK o1p enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * differential to CMOS
 * The mirrors' offset sets where the output crosses; with minimum devices one
 * mismatch sample held CKV high at code 16 on the drawn core.
+* The tail copies the summing master rather than NB. An NB copy needs about
+* 0.5 V at ss_cold, more than the pair's common source leaves it, while the
+* master's density and 0.12 V of degeneration need about 0.25 V. Its current
+* follows IV, and so the ring's frequency.
 XMXA xa o3p xs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times the first cut's area, for matching
 XMXB xb o3n xs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMXT xs NB sxt VSS sky130_fd_pr__nfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ six NB units in W/L, 60 uA for 400 MHz at ss_cold; short, so that its gate charge, which changes as the tail drops into triode at enable, stays off NB
-XRXT sxt VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4.35 $ 5k, the master resistor over 6
+XMXT xs ivg sxt VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=2 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ ten units at the master's density, 24 uA at tt, enough for 405 MHz at ss_cold
+XRXT sxt VSS VSS sky130_fd_pr__res_high_po w=1.41 l=19.04 $ 4.67k, the unit's 47k over 10
 XMXPA xa xa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMXPB xb xb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMXPO xo xb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -251,9 +196,13 @@ XMXNO xo xm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.
 * first inverter, AC coupled and biased at its own threshold
 * xo crosses wherever the mirrors' offset puts it, and at 340 MHz it no longer
 * swings to the rails, so a DC-coupled inverter missed edges in two mismatch
-* samples. The feedback resistor holds the inverter at its threshold.
-XCC xo xin sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, passes 100 MHz and up
-XRF xi xin VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k, with XCC a corner near 16 MHz
+* samples. The feedback resistor holds the inverter at its threshold. It sits
+* across the inverter's gain of about 12, so the small-signal corner with XCC
+* is near 175 MHz at tt (155 MHz at ss_cold), not the 16 MHz of XRF and XCC
+* alone. Code 0 at 110 MHz still passes, as xo then swings close to the rails
+* and drives the inverter well past its linear range.
+XCC xo xin sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 102 fF
+XRF xi xin VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k
 XMI1P xi xin VDDD VDDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMI1N xi xin VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI2P CKV xi VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -38,8 +38,8 @@ STRAP = 400
 STRAP_PITCH = 800
 # tail cascodes, fingers as tall as the room under the tail rails allows
 CASCODE_FINGERS = 8
-# unit rows, so the array stands about as tall as the mirror beside it
-ARRAY_ROWS = 10
+# unit rows, one wide device a row on each side of the array
+ARRAY_ROWS = 6
 GAP = 600
 DOMAIN_GAP = 2000
 # other met3 keeps 1.2 um from a capacitor's bottom plate
@@ -460,48 +460,73 @@ def dac_unit(layout, geometry, drain=None):
     return cell
 
 
-def unit_counts(circuits):
-    """Units of the summing master and of each DAC bit, read from the schematic."""
-    def drains(circuit):
-        counts = {}
-        for name, (nets, model, _) in circuit.items():
-            if model == "vco_unit":
-                counts[nets[0]] = counts.get(nets[0], 0) + 1
-        return counts
-    dac = drains(circuits["vco_dac"])
-    master = drains(circuits["vco"])
+def wide_cell(layout, geometry, sizes, drain):
+    """A fixed part or a master part: one tall device with its resistor beside it.
+
+    It stands in a unit row, on the same drain rails and gate rail as the units.
+    """
+    g = geometry
+    w, l, _ = sizes("XM")
+    res_w, res_l, _ = sizes("XR1")
+    cell = layout.create_cell(f"vco_wide_{w}_{drain}")
+    y0 = g.height - RAIL // 2 - 400 - PAD_H - PAD_GAP - w
+    right = mos(cell, g.x0, y0, w, l, ["gate"], [drain, "source"], kind="nfet_lvt", body="VSS",
+                rails={"VSS": g.slots["VSS"], drain: g.slots[drain]},
+                gate_rails={"gate": g.height})
+    left = right + RES_CLEAR
+    poly_resistor(cell, left, g.res_bottom, res_w, [res_l], [(None, None), ("rail", g.slots["VSS"])])
+
+    # source across to the resistor's upper head
+    top = g.res_bottom + res_l
+    assert y0 + 90 < top + 300 and top + RES_HEAD - 300 < y0 + w - 140, "resistor head misses the source"
+    rect(cell, "met1", right - SD // 2 - STRIPE // 2, top + 300, left + res_w // 2, top + RES_HEAD - 300)
+
+    # implants run to the edge, as in a unit
+    rect(cell, "psdm", left - 110, 0, left + res_w + 110, g.res_bottom)
+    rect(cell, "npc", left - 95, 0, left + res_w + 95, g.res_bottom)
+    return cell
+
+
+def dac_counts(circuits):
+    """Switched units of each DAC bit, and the DACs by their tail nets, from the schematic."""
+    counts = {}
+    for nets, model, _ in circuits["vco_dac"].values():
+        if model == "vco_unit":
+            counts[nets[0]] = counts.get(nets[0], 0) + 1
     dacs = [(name, nets[0]) for name, (nets, model, _) in circuits["vco"].items()
             if model == "vco_dac"]
-    return master[unit_gate(circuits)], dac, sorted(dacs, key=lambda item: item[1])
+    return counts, sorted(dacs, key=lambda item: item[1])
+
+
+def instances(circuit, model):
+    return sorted(name for name, (_, kind, _) in circuit.items() if kind == model)
 
 
 def unit_gate(circuits):
-    """The net on every unit's gate, which is also the summing master's drain."""
-    nets = {nets[1] for nets, model, _ in circuits["vco"].values() if model == "vco_unit"}
+    """The net on every DAC gate, which is also the summing master's drain."""
+    nets = {nets[1] for nets, model, _ in circuits["vco"].values() if model == "vco_master"}
     nets |= {nets[-2] for nets, model, _ in circuits["vco"].values() if model == "vco_dac"}
     (gate,) = nets
     return gate
 
 
 class ArrayPlan:
-    """Common-centroid map of the units: (row, column) -> drain net, or None for a dummy.
+    """Common-centroid map of the switched units: (row, column) -> drain net, or None for a dummy.
 
     Rows and columns count from the dummy ring, which is row 0 and column 0 and their
-    opposite ends. Every group of units is a set of pairs that are point symmetric about
-    the array's centre, and the four DACs take turns within each group. Places are
-    handed out inner rows first and from the middle column outwards: the fixed units,
-    then each DAC's lone unit of bit 0 with one fixed unit as near the centre as is
-    left, then the bits from the heaviest down, and the summing master in the rest.
-    The fixed units take the middle rows, so each tail's rails run along a few rows
-    rather than all of them.
+    opposite ends. Every bit is a set of pairs that are point symmetric about the
+    array's centre, and the four DACs take turns within each bit. Places are handed
+    out inner rows first and from the middle column outwards: the lone units of bit 0,
+    two DACs to a pair, then the bits from the heaviest down. The wide devices stand
+    outside the ring, one a row, each pair of halves point symmetric about the centre.
     """
 
     def __init__(self, circuits, geometry, rows=ARRAY_ROWS):
-        master, dac, dacs = unit_counts(circuits)
+        dac, dacs = dac_counts(circuits)
         self.dacs = dacs
         self.gate = unit_gate(circuits)
-        bits = sorted(net for net in dac if net != "T")
-        total = master + len(dacs) * sum(dac.values())
+        bits = sorted(dac)
+        total = len(dacs) * sum(dac.values())
         self.rows, self.columns = rows, -(-total // rows)
         if (self.rows * self.columns - total) % 2:
             self.columns += 1
@@ -531,33 +556,34 @@ class ArrayPlan:
                 left[name] -= 1
                 place(f"{name}.{bit}", f"{name}.{bit}")
 
-        fixed = {name: dac["T"] - dac[bits[0]] % 2 for name, _ in dacs}
-        deal("T", max(fixed.values()) // 2)
-
-        # odd groups: each DAC's lone unit of the smallest bit pairs with one fixed unit,
-        # in the free places nearest the centre
         def distance(rc):
             return (((rc[0] - centre_r) * geometry.height) ** 2
                     + ((rc[1] - centre_c) * geometry.width) ** 2)
 
-        for k, (name, _) in enumerate(dacs):
-            if dac[bits[0]] % 2:
-                lone = (f"{name}.{bits[0]}", f"{name}.T")
-                place(*(lone if k % 2 == 0 else lone[::-1]), position=min(free(), key=distance))
-
-        # the master takes what the fixed units leave of the inner rows, so no bit rail runs there
-        master_pairs = master // 2
-        while free()[0][0] == half[0][0] and master_pairs:
-            place(self.gate, self.gate)
-            master_pairs -= 1
+        # odd groups: the lone units of the smallest bit pair up across the DACs,
+        # in the free places nearest the centre
+        lone = [f"{name}.{bits[0]}" for name, _ in dacs if dac[bits[0]] % 2]
+        assert len(lone) % 2 == 0
+        for first, second in zip(lone[::2], lone[1::2]):
+            place(first, second, position=min(free(), key=distance))
         for bit in bits[::-1]:
             deal(bit, dac[bit] // 2)
-        for _ in range(master_pairs):
-            place(self.gate, self.gate)
-        assert all(count % 2 == 0 for count in fixed.values()) and master % 2 == 0
+        assert all(dac[bit] == 1 or dac[bit] % 2 == 0 for bit in bits)
         for r in range(rows + 2):
             for c in range(self.columns + 2):
                 self.map.setdefault((r, c), None)
+
+        # wide devices: the first two DACs' fixed parts, the master, then the other DACs'
+        fixed = instances(circuits["vco_dac"], "vco_fixed")
+        master = instances(circuits["vco"], "vco_master")
+        pairs = [("vco_fixed", f"{name}.T") for name, _ in dacs for _ in fixed[::2]]
+        middle = [("vco_master", self.gate) for _ in master[::2]]
+        pairs = pairs[:2] + middle + pairs[2:]
+        assert len(fixed) % 2 == 0 and len(master) % 2 == 0 and len(pairs) == rows
+        self.wide = {}
+        for r, device in enumerate(pairs, start=1):
+            self.wide[(r, "left")] = device
+            self.wide[(rows + 1 - r, "right")] = device
 
     def mirror(self, r, c):
         return self.rows + 1 - r, self.columns + 1 - c
@@ -571,8 +597,6 @@ class ArrayPlan:
     def symbol(self, net):
         if net is None:
             return "."
-        if net == self.gate:
-            return "M"
         name, bit = net.split(".")
         index = [dac for dac, _ in self.dacs].index(name)
         return "ABCD"[index] if bit == "T" else bit[1:]
@@ -585,36 +609,52 @@ def drain_slots(dacs, bits, gate):
 
 
 def draw_array(layout, top, circuits):
-    """The unit array; returns its rails as (net, y, leftmost landing, width) and the plan."""
+    """The unit array between its wide devices; returns the rails as
+    (net, y, leftmost landing, width), the right edge, the plan and the unit's frame."""
     unit = Sizes(circuits["vco_unit"])
-    master, dac, dacs = unit_counts(circuits)
-    bits = sorted(net for net in dac if net != "T")
+    dac, dacs = dac_counts(circuits)
+    bits = sorted(dac)
     gate = unit_gate(circuits)
     geometry = UnitGeometry(unit, drain_slots(dacs, bits, gate))
     plan = ArrayPlan(circuits, geometry)
     cells = {}
+    wides = {}
 
     def cell_for(net):
         if net not in cells:
             cells[net] = dac_unit(layout, geometry, net)
         return cells[net]
 
+    def wide_for(model, net):
+        if (model, net) not in wides:
+            wides[(model, net)] = wide_cell(layout, geometry, Sizes(circuits[model]), net)
+        return wides[(model, net)]
+
+    # the wide column's width: a wide device, its resistor and the implants' room
+    wide_w = max(snap(geometry.x0 + 2 * SD + Sizes(circuits[model])("XM")[1] + RES_CLEAR
+                      + Sizes(circuits[model])("XR1")[0] + 700)
+                 for model in ("vco_fixed", "vco_master"))
+    ring_x = wide_w
+    right_x = ring_x + (plan.columns + 2) * geometry.width
     rails = []
-    right = (plan.columns + 2) * geometry.width
     for r in range(plan.rows + 2):
         flipped = r % 2 == 1
         base = (r - r % 2) * geometry.height
+        placed = [(ring_x + c * geometry.width, cell_for(plan.map[(r, c)]), plan.map[(r, c)],
+                   geometry.drain_x) for c in range(plan.columns + 2)]
+        for side, x in (("left", 0), ("right", right_x)):
+            if (r, side) in plan.wide:
+                model, net = plan.wide[(r, side)]
+                placed.append((x, wide_for(model, net), net, geometry.x0 + SD // 2))
         first = {"VSS": 0}
-        for c in range(plan.columns + 2):
-            net = plan.map[(r, c)]
-            x = c * geometry.width
+        for x, cell, net, drain_x in sorted(placed, key=lambda item: item[0]):
             if flipped:
                 trans = db.Trans(db.Trans.M0, x, base + 2 * geometry.height)
             else:
                 trans = db.Trans(x, base)
-            top.insert(db.CellInstArray(cell_for(net).cell_index(), trans))
+            top.insert(db.CellInstArray(cell.cell_index(), trans))
             if net is not None:
-                first.setdefault(net, x + geometry.drain_x)
+                first.setdefault(net, x + drain_x)
         for net, x in first.items():
             slot = geometry.slots[net]
             y = base + 2 * geometry.height - slot if flipped else base + slot
@@ -622,7 +662,7 @@ def draw_array(layout, top, circuits):
         if flipped and any(plan.map[(r - 1, c)] or plan.map[(r, c)]
                            for c in range(plan.columns + 2)):
             rails.append((gate, base + geometry.height, 0, RAIL))
-    return rails, right, plan, geometry
+    return rails, right_x + wide_w, plan, geometry
 
 
 class Bank:
@@ -659,7 +699,7 @@ def draw_switches(layout, top, circuits, y_top, x_right):
     Returns their rails as (net, y, leftmost landing, width) and the row's bottom.
     """
     dac = Sizes(circuits["vco_dac"])
-    _, _, dacs = unit_counts(circuits)
+    _, dacs = dac_counts(circuits)
     switches = sorted(name for name in dac.circuit if dac.model(name).endswith("nfet_01v8"))
     gate_nets = [dac.circuit[name][0][1] for name in switches]
     gate_ys = {net: y_top - 400 - RAIL // 2 - k * RAIL_PITCH
@@ -811,7 +851,7 @@ class Stack:
                 via(self.cell, 2, x, y)
             elif net in self.bank.x:
                 x = self.bank.x[net]
-                low = min(low, x)
+                low, high = min(low, x), max(high, x)
                 via(self.cell, 2, x, y)
                 self.bank.mark(net, y)
             hrail(self.cell, y, low - 200, high + 200)
@@ -841,7 +881,7 @@ def check_overlaps(shapes, space, layer):
 
 # NB's strap sits between the quiet supplies: beside EN's it took 25 fF, and the enable
 # edge kicked NB by 28 mV, which then took microseconds to leave through IREF's master
-STACK_NETS = ["VDDD", "EN", "enb", "VSS", "NB", "VDDA", "IV", "bd", "vl", "pl", "xs", "am", "vbp",
+STACK_NETS = ["VDDD", "EN", "enb", "VSS", "NB", "VDDA", "IV", "ivg", "bd", "vl", "pl", "xs", "am", "vbp",
               "vrep", "t1", "t2", "t3", "trep", "CKV"]
 
 
@@ -931,7 +971,7 @@ def draw_stack(layout, top, circuits, x0, y_base, bank, row_b_left):
     commons = [stack.nets(column["C"][0].names[-1])[0] for column in cascaded]
     # a free slot above each tail, as the tails' met4 links to the array sit on these rails
     tails = [slot for net in sources for slot in (net, None)]
-    k2 = Channel(["NB"] + drains + tails + ["xs", "CKV", "xi", "xo", "xm", "xb", "xa", "vbp", "am",
+    k2 = Channel(["NB", "ivg"] + drains + tails + ["xs", "CKV", "xi", "xo", "xm", "xb", "xa", "vbp", "am",
                                             "vrep", "enb", "VDDA", "VSS", commons,
                                             [s["n"] for s in stages], [s["p"] for s in stages]],
                  y_bottom=y_b + max(g.w for g in row_b) + PAD_GAP + PAD_H + 400)
@@ -1169,8 +1209,8 @@ def core(layout):
     top = layout.create_cell("vco")
     rails, array_right, plan, geometry = draw_array(layout, top, circuits)
     switch_rails, bottom = draw_switches(layout, top, circuits, 0, array_right)
-    _, dac, dacs = unit_counts(circuits)
-    bits = sorted(net for net in dac if net != "T")
+    dac, dacs = dac_counts(circuits)
+    bits = sorted(dac)
     tail = {f"{name}.T": net for name, net in dacs}
     shared = ["VSS"] + [net for _, net in dacs]
     gate = unit_gate(circuits)
@@ -1184,8 +1224,10 @@ def core(layout):
                               left.right + 600)
 
     # met4 links between the banks, each at its net's lowest rail in the rows, so the
-    # tails need no strap of their own on the right
-    for net in shared:
+    # tails need no strap of their own on the right; the buffer's tail takes its gate
+    # from the master
+    links = shared + [gate]
+    for net in links:
         y = min(right.ys[net])
         rect(top, "met4", left.x[net] - 200, y - 200, right.x[net] + 200, y + 200)
         for bank in (left, right):
@@ -1206,7 +1248,7 @@ def core(layout):
                   [("rail", ends[inner]), ("rail", ends[outer])])
     for net, bank in ((inner, left), (outer, right)):
         y = ends[net]
-        assert all(abs(y - min(right.ys[other])) > 1000 for other in shared), "met4 links meet"
+        assert all(abs(y - min(right.ys[other])) > 1000 for other in links), "met4 links meet"
         via(top, 2, centre, y)
         rect(top, "met3", centre - 250, y - 250, centre + 250, y + 250)
         via(top, 3, centre, y)
