@@ -11,10 +11,10 @@ XR2 m VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
 
 * fixed part of the DAC and summing master as wide devices
 * Each keeps the units' current density (W over 1.25 um units) and their
-* degeneration drop. The kit bins the lvt device by width, so at the same
-* gate a 1.25 um unit gives 9 % less current than its share of a wide device
-* at tt (12 % at ss_cold, 6 % at ff_hot), while a fixed part keeps its share
-* of the master within 1.5 %.
+* degeneration drop. The kit bins the lvt device by width, so with 0.45 V on
+* its drain a 1.25 um unit copies 9 % less than its share of the master at tt
+* (12 % at ss_cold, 6 % at ff_hot), while a fixed half copies its share within
+* 1.5 %.
 .subckt vco_fixed D G VSS
 XM D G s VSS sky130_fd_pr__nfet_01v8_lvt w=14.375 l=2 nf=1 ad=4.169 as=4.169 pd=29.33 ps=29.33 $ 11.5 units
 XR1 s VSS VSS sky130_fd_pr__res_high_po w=1.41 l=16.42 $ 4.06k, the unit's 46.7k over 11.5
@@ -181,7 +181,7 @@ XMK o1p enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * mismatch sample held CKV high at code 16 on the drawn core.
 * The tail copies the summing master rather than NB. An NB copy needs about
 * 0.5 V at ss_cold, more than the pair's common source leaves it, while the
-* master's density and 0.12 V of degeneration need about 0.25 V. Its current
+* master's density and 0.11 V of degeneration need about 0.25 V. Its current
 * follows IV, and so the ring's frequency.
 XMXA xa o3p xs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times the first cut's area, for matching
 XMXB xb o3n xs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
