@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -28,20 +29,33 @@ DECK = """vco trim search
 
 * the ends of the DAC, so the span shows
 .control
-foreach trial 0 31
-  alterparam code = $trial
-  reset
-  tran 50p 60n
-  let above = v(ckv) - v(half)
-  meas tran span_period trig above val=0 rise=1 td=16n targ above val=0 rise=3 td=16n
-  let spanf = 2 / span_period
-  echo "span: code $trial f $&spanf"
-  destroy all
-end
+{span}
 .endc
 
 .end
 """
+
+# Each end stops once its third rise after 16 ns is certain, for code 0 down
+# to 83 MHz and code 31 down to 188 MHz.
+SPAN_STOP = {0: "52n", 31: "32n"}
+
+SPAN_TRIAL = """{alters}
+tran 50p {stop}
+let above = v(ckv) - v(half)
+meas tran span_period trig above val=0 rise=1 td=16n targ above val=0 rise=3 td=16n
+let spanf = 2 / span_period
+echo "span: code {code} f $&spanf"
+destroy all"""
+
+
+def trim_alters(code, vdd):
+    """The fixture's trim sources set to code, TRIM0 the least significant bit."""
+    return "\n".join(f"alter vtrim{bit} dc = {vdd * ((code >> bit) & 1):.4g}" for bit in range(5))
+
+
+def span_trials(vdd):
+    return "\n\n".join(SPAN_TRIAL.format(alters=trim_alters(code, vdd), stop=stop, code=code)
+                       for code, stop in SPAN_STOP.items())
 
 
 def fail(message):
@@ -54,11 +68,13 @@ def main():
         run_dir = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as missing:
         fail(f"{missing} is not set")
 
     deck = run_dir / "trim.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, fixture=FIXTURE, search=SEARCH))
+    deck.write_text(DECK.format(header=header, netlist=netlist, fixture=FIXTURE, search=SEARCH,
+                                span=span_trials(vdd)))
     (run_dir / ".spiceinit").write_text("set num_threads=1\n")
 
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir,
@@ -105,6 +121,9 @@ def main():
         print(f"step_pct = {100 * step:.3f}")
     else:
         print("trim: no neighbouring code was measured, so no step", file=sys.stderr)
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# {(used.ru_utime + used.ru_stime) / 60:.1f} CPU minutes")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@
 XMBN pref NB bsrc VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 30k: NB unit degeneration
 XRBN bsrc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=29.6
-* 10k: 0.1 V at 10 uA, for matching
+* 10.9k: 0.11 V at 10 uA, for matching
 XRPR prs VDDA VSS sky130_fd_pr__res_high_po w=0.35 l=10
 * W/L=5: low vdsat so sources reach VINT = 1.1 V at ss_cold
 XMPR pref pref prs VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -20,13 +20,13 @@ XRPC pcs VDDA VSS sky130_fd_pr__res_high_po w=0.35 l=10
 XMPC nref pref pcs VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * W/L=5: sinks work down to VINT = 0.5 V at ss_cold
 XMNR nref nref nrs VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 15k: 0.15 V at 10 uA
+* 15.9k: 0.16 V at 10 uA
 XRNR nrs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=15
 
 * CP1 current sources
 * 1.13 x XMPR, trimmed up 1% for the NMOS copy's small excess
 XMU1 xp1 pref u1s VDDA sky130_fd_pr__pfet_01v8_lvt w=22.8 l=4 nf=1 ad=6.612 as=6.612 pd=46.18 ps=46.18
-* 10k / 1.13, shortened for end resistance
+* 9.7k, near XRPR's 10.9k / 1.13, since the head does not scale
 XRU1 u1s VDDA VSS sky130_fd_pr__res_high_po w=0.35 l=8.8
 * 1 x XMNR: 10 uA
 XMD1 xn1 nref d1s VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -36,11 +36,11 @@ XRD1 d1s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=15
 * CP2 current sources
 * 1.2 x XMPR: 12 uA
 XMU2 xp2 pref u2s VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* 10k / 1.2
+* 9.3k, near XRPR's 10.9k / 1.2
 XRU2 u2s VDDA VSS sky130_fd_pr__res_high_po w=0.35 l=8.33
 * 1.2 x XMNR: 12 uA
 XMD2 xn2 nref d2s VSS sky130_fd_pr__nfet_01v8 w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* 15k / 1.2
+* 13.4k, near XRNR's 15.9k / 1.2
 XRD2 d2s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=12.5
 
 * steering held on the dummies while EN is low
@@ -103,7 +103,7 @@ XRIF IFP VINT VSS sky130_fd_pr__res_high_po w=1.41 l=2
 * W=32 keeps IFN low enough for the V-to-I's IFN copy at ss_cold, which now
 * carries about 23 uA
 XMFD IFN IFN fds VSS sky130_fd_pr__nfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 6.5k: 0.15 V at 23 uA
+* 7.4k: 0.17 V at 23 uA
 XRFD fds VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6.5
 * 1:1 sink from VINT
 XMFO VINT IFN fos VSS sky130_fd_pr__nfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -121,7 +121,7 @@ XMCN VINT enb VREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 p
 XMCP VINT EN VREF VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * VREF divider, VDDA/2
-* 45k each: 20 uA at 1.8 V
+* 45.5k each: 20 uA at 1.8 V
 XRRT VDDA VREF VSS sky130_fd_pr__res_high_po w=0.35 l=44.8
 * matched to XRRT
 XRRB VREF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=44.8

@@ -6,7 +6,7 @@
 * The pair is lvt and its tail mirrors a local reference without degeneration,
 * so the tail keeps its current at ss_cold with VREF at VDDA/2, where the
 * pair's sources sit too low for an NB unit.
-XPR1 VDDA pre_a VSS sky130_fd_pr__res_high_po w=0.35 l=27 $ 27k
+XPR1 VDDA pre_a VSS sky130_fd_pr__res_high_po w=0.35 l=27 $ 27.8k
 XPR2 VDDA pre_b VSS sky130_fd_pr__res_high_po w=0.35 l=27
 XPM1 pre_a VINT tail VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XPM2 pre_b VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58

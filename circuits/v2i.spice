@@ -30,7 +30,7 @@ XRT2 ts2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=14.23
 * leave no room for the tails at ss_cold.
 XMIP dp VINP sp VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=4 nf=1 ad=87 as=87 pd=600.58 ps=600.58
 XMIN dn VINN sn VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=4 nf=1 ad=87 as=87 pd=600.58 ps=600.58
-* 14.3k: with 2/gm and the body effect, Gm is 104 uA/V (v2i_dc, tt), which
+* 14.1k: with 2/gm and the body effect, Gm is 104 uA/V (v2i_dc, tt), which
 * with the drawn VCO's slope gives KV near 250 MHz/V
 XRDG sp sn VSS sky130_fd_pr__res_high_po w=1.41 l=59.9
 

@@ -5,7 +5,7 @@
 * extracted netlist carry the same heads.
 .subckt vco_unit D G VSS
 XM D G s VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=2 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ lvt keeps IV low at ss_cold; short, so the DAC and master gates load the mirror with about 6 pF
-XR1 s m VSS sky130_fd_pr__res_high_po w=0.35 l=22.5 $ 47k in all, 0.11 V at tt's 2.4 uA a unit, all the cascode leaves
+XR1 s m VSS sky130_fd_pr__res_high_po w=0.35 l=22.5 $ 46.7k in all, 0.11 V at tt's 2.4 uA a unit, all the cascode leaves
 XR2 m VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
 .ends vco_unit
 
@@ -186,7 +186,7 @@ XMK o1p enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMXA xa o3p xs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times the first cut's area, for matching
 XMXB xb o3n xs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMXT xs ivg sxt VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=2 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ ten units at the master's density, 24 uA at tt, enough for 405 MHz at ss_cold
-XRXT sxt VSS VSS sky130_fd_pr__res_high_po w=1.41 l=19.04 $ 4.67k, the unit's 47k over 10
+XRXT sxt VSS VSS sky130_fd_pr__res_high_po w=1.41 l=19.04 $ 4.66k, the unit's 46.7k over 10
 XMXPA xa xa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMXPB xb xb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMXPO xo xb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -9,7 +9,9 @@ Xdivider CKV BIT BITB CLK EN UP UPB CLKI VDDD VSS divider
 Xchargepump UP UPB BIT BITB IFP IFN EN NB PB VINT VREF VDDA VSS chargepump
 Xquantizer VINT VREF CLKI EN BIT BITB DOUT NB VDDA VDDD VSS quantizer
 
-* wire loads, at about 0.15 fF/um for minimum metal 2 over field plus the far end's vias
+* wire loads, at about 0.15 fF/um plus the far end's vias
+* Minimum metal 2 has 0.08 fF/um to field in the kit's extraction rules, and up to
+* 0.11 fF/um more to a neighbour at minimum space.
 * bias lines run along the whole row of blocks, about 300 um
 CNB NB VSS 45f
 CPB PB VSS 30f
