@@ -62,9 +62,12 @@ XMCN IFN dn csn VDDA sky130_fd_pr__pfet_01v8_lvt w=526 l=2 nf=1 ad=152.54 as=152
 * NMOS mirror, sinks the VINN branch from IOP
 * lvt keeps the diode's gate low enough for XMTN at ss_cold
 * 7.8k: 0.35 V at 45 uA
-XMND nd nd nds VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=8 nf=1 ad=116 as=116 pd=800.58 ps=800.58
+* Its gate pole is on IOP's VINN half only, not on IFF. At W=400 L=8 about
+* 53 pF of gate put it near 1 MHz and IFF led IOP by 17 deg at 1 MHz
+* (v2i_ac, tt). W=100 L=2 keeps W/L and moves it to about 14 MHz.
+XMND nd nd nds VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 XRND nds VSS VSS sky130_fd_pr__res_high_po w=1.41 l=32.57
-XMNO IOP nd nos VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=8 nf=1 ad=116 as=116 pd=800.58 ps=800.58
+XMNO IOP nd nos VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 XRNO nos VSS VSS sky130_fd_pr__res_high_po w=1.41 l=32.57
 
 .ends v2i
