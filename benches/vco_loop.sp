@@ -18,71 +18,105 @@ Iring2 xdut.o1n 0 dc 0 ac 0
 Chp xdut.o3p vdda 1e-18
 Chn xdut.o3n vdda 1e-18
 
+.save v(ckv) v(half)
+
+* the decks' own search at zero input, then codes 0 and 31
+.include $ROOT/benches/trim_search.spice
+
 .control
-* EN low
-op
-let level = 0 * v(vdda)
-alter ven dc = $&level
-alter iinj ac = 1
-alter chold = 1e-18
-ac dec 40 1k 10g
-let zclosed = v(xdut.vbp)
-set closed = $curplot
-alter chold = 1
-ac dec 40 1k 10g
-let loop = v(xdut.vbp) / {$closed}.zclosed - 1
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-meas ac ugf_low when loop_db = 0 fall = 1
-meas ac phase_low find loop_deg at = ugf_low
-meas ac gain_low_db find loop_db at = 1k
-let margin_low = 180 + phase_low
-set margin_low = "$&margin_low"
-set ugf_low = "$&ugf_low"
-echo "replica loop, EN low: dc gain $&gain_low_db dB, unity gain at $&ugf_low Hz, margin $&margin_low deg"
-alter iinj ac = 0
-alter chold = 1e-18
+set searched = "$&best"
+echo "searched code $searched"
+set least_margin = 1000
+set least_gain = 1000
+set least_ugf = 1e12
 
-* EN high, ring at its balanced point
-op
-let level = 1 * v(vdda)
-alter ven dc = $&level
-alter iinj ac = 1
-alter chold = 1e-18
-ac dec 40 1k 10g
-let zclosed = v(xdut.vbp)
-set closed = $curplot
-alter chold = 1
-ac dec 40 1k 10g
-let loop = v(xdut.vbp) / {$closed}.zclosed - 1
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-meas ac ugf_high when loop_db = 0 fall = 1
-meas ac phase_high find loop_deg at = ugf_high
-meas ac gain_high_db find loop_db at = 1k
-let margin_high = 180 + phase_high
-set margin_high = "$&margin_high"
-set ugf_high = "$&ugf_high"
-echo "replica loop, EN high, ring at its balanced point: dc gain $&gain_high_db dB, unity gain at $&ugf_high Hz, margin $&margin_high deg"
-alter iinj ac = 0
-alter chold = 1e-18
+foreach code $searched 0 31
+  alterparam code = $code
+  reset
+  alter iinj ac = 0
+  alter iring1 ac = 0
+  alter iring2 ac = 0
+  alter chold = 1e-18
+  alter chp = 1e-18
+  alter chn = 1e-18
 
-let phase_margin_deg = min($margin_low, $margin_high)
-let unity_gain_mhz = min($ugf_low, $ugf_high) / 1e6
-print phase_margin_deg unity_gain_mhz
+  * EN low
+  op
+  let level = 0 * v(vdda)
+  alter ven dc = $&level
+  alter iinj ac = 1
+  ac dec 40 1k 10g
+  let zclosed = v(xdut.vbp)
+  set closed = $curplot
+  alter chold = 1
+  ac dec 40 1k 10g
+  let loop = v(xdut.vbp) / {$closed}.zclosed - 1
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  meas ac ugf_low when loop_db = 0 fall = 1
+  meas ac phase_low find loop_deg at = ugf_low
+  meas ac gain_low_db find loop_db at = 1k
+  let margin_low = 180 + phase_low
+  set margin_low = "$&margin_low"
+  set ugf_low = "$&ugf_low"
+  echo "replica loop, code $code, EN low: dc gain $&gain_low_db dB, unity gain at $&ugf_low Hz, margin $&margin_low deg"
+  alter iinj ac = 0
+  alter chold = 1e-18
 
-* stage gain at the balanced point, EN still high
-alter iring1 ac = 1
-alter iring2 ac = 1
-ac lin 1 1k 1k
-let zclosed = v(xdut.o1p) - v(xdut.o1n)
-set closed = $curplot
-alter chp = 1
-alter chn = 1
-ac lin 1 1k 1k
-let ring = real((v(xdut.o1p) - v(xdut.o1n)) / {$closed}.zclosed - 1)
-let stage_gain = ring ^ (1/3)
-print stage_gain
+  * EN high, ring at its balanced point
+  op
+  let level = 1 * v(vdda)
+  alter ven dc = $&level
+  alter iinj ac = 1
+  ac dec 40 1k 10g
+  let zclosed = v(xdut.vbp)
+  set closed = $curplot
+  alter chold = 1
+  ac dec 40 1k 10g
+  let loop = v(xdut.vbp) / {$closed}.zclosed - 1
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  meas ac ugf_high when loop_db = 0 fall = 1
+  meas ac phase_high find loop_deg at = ugf_high
+  meas ac gain_high_db find loop_db at = 1k
+  let margin_high = 180 + phase_high
+  set margin_high = "$&margin_high"
+  set ugf_high = "$&ugf_high"
+  echo "replica loop, code $code, EN high, ring at its balanced point: dc gain $&gain_high_db dB, unity gain at $&ugf_high Hz, margin $&margin_high deg"
+  alter iinj ac = 0
+  alter chold = 1e-18
+
+  * stage gain at the balanced point, EN still high
+  alter iring1 ac = 1
+  alter iring2 ac = 1
+  ac lin 1 1k 1k
+  let zclosed = v(xdut.o1p) - v(xdut.o1n)
+  set closed = $curplot
+  alter chp = 1
+  alter chn = 1
+  ac lin 1 1k 1k
+  let ring = real((v(xdut.o1p) - v(xdut.o1n)) / {$closed}.zclosed - 1)
+  let gain = ring ^ (1/3)
+  let margin = min($margin_low, $margin_high)
+  let ugf = min($ugf_low, $ugf_high)
+  echo "phase_margin_deg_code$code = $&margin"
+  echo "stage_gain_code$code = $&gain"
+
+  * least over the codes
+  let least = min(margin, $least_margin)
+  set least_margin = "$&least"
+  let least = min(gain, $least_gain)
+  set least_gain = "$&least"
+  let least = min(ugf, $least_ugf)
+  set least_ugf = "$&least"
+  destroy all
+end
+
+let phase_margin_deg = $least_margin
+let stage_gain = $least_gain
+let unity_gain_mhz = $least_ugf / 1e6
+print phase_margin_deg stage_gain unity_gain_mhz
+rusage time
 .endc
 
 .end
