@@ -35,7 +35,8 @@ let mag_error_pct = 100 * (abs(ratio[20]) - 1)
 let phase_error_deg = ratio_deg[20]
 let phase_error_1m_deg = ratio_deg[40]
 let mag_error_1m_pct = 100 * (abs(ratio[40]) - 1)
-print mag_error_pct phase_error_deg phase_error_1m_deg mag_error_1m_pct
+let vector_error_1m_pct = 100 * abs(ratio[40] - 1)
+print mag_error_pct phase_error_deg phase_error_1m_deg mag_error_1m_pct vector_error_1m_pct
 
 * each path alone at 1 MHz
 let iop_deg = 180 / pi * cph(iop_norm)

@@ -16,54 +16,42 @@ NFET = "sky130_fd_pr__nfet_01v8"
 NLVT = "sky130_fd_pr__nfet_01v8_lvt"
 PLVT = "sky130_fd_pr__pfet_01v8_lvt"
 
-# current chain: group, instance path inside the VCO, model, DAC bit (None: always on)
-# The enable switches work in triode by design, so their VDS is printed and
-# their drop is judged through the cascode below them, not by VDS - VDSAT.
-DEVICES = [
-    ("summing master", "xm01.xm", NLVT, None),
-    ("base current", "xmbn", NFET, None),
-    ("base current", "xmbd", PLVT, None),
-    ("base current", "xmbo1", PLVT, None),
-    ("base current", "xmbo2", PLVT, None),
-    ("base current", "xmbo3", PLVT, None),
-    ("tail cascode", "xk1", NLVT, None),
-    ("tail cascode", "xk2", NLVT, None),
-    ("tail cascode", "xk3", NLVT, None),
-    ("tail cascode", "xrk", NLVT, None),
-    ("enable switch", "xe1", NFET, None),
-    ("enable switch", "xe2", NFET, None),
-    ("enable switch", "xe3", NFET, None),
-    ("enable switch", "xre", NFET, None),
-    ("dac fixed", "xt1.xf01.xm", NLVT, None),
-    ("dac fixed", "xt2.xf01.xm", NLVT, None),
-    ("dac fixed", "xt3.xf01.xm", NLVT, None),
-    ("dac fixed", "xrt.xf01.xm", NLVT, None),
-    ("dac bit 0", "xt1.xb0u01.xm", NLVT, 0),
-    ("dac bit 0", "xrt.xb0u01.xm", NLVT, 0),
-    ("dac bit 1", "xt1.xb1u01.xm", NLVT, 1),
-    ("dac bit 1", "xrt.xb1u01.xm", NLVT, 1),
-    ("dac bit 2", "xt1.xb2u01.xm", NLVT, 2),
-    ("dac bit 2", "xrt.xb2u01.xm", NLVT, 2),
-    ("dac bit 3", "xt1.xb3u01.xm", NLVT, 3),
-    ("dac bit 3", "xrt.xb3u01.xm", NLVT, 3),
-    ("dac bit 4", "xt1.xb4u01.xm", NLVT, 4),
-    ("dac bit 4", "xrt.xb4u01.xm", NLVT, 4),
-    ("buffer tail", "xmxt", NFET, None),
-    ("amplifier tail", "xmat", PLVT, None),
-    ("amplifier pair", "xmap", PLVT, None),
-    ("amplifier pair", "xman", PLVT, None),
-    ("amplifier mirror", "xmad", NFET, None),
-    ("amplifier mirror", "xmao", NFET, None),
-]
+STAGES = ("xt1", "xt2", "xt3", "xrt")
 
-SWITCHES = ("enable switch",)
-SCHEMATIC = ["bias", "v2i", "vco", "divider"]
+# current chain: group, instance path inside the VCO, model, DAC bit (None: always on)
+DEVICES = (
+    [("summing master", f"xm{part}.xm", NLVT, None) for part in range(1, 5)]
+    + [("base current", "xmbn", NFET, None)]
+    + [("base current", name, PLVT, None) for name in ("xmbd", "xmbo1", "xmbo2", "xmbo3")]
+    + [("tail cascode", name, NLVT, None) for name in ("xk1", "xk2", "xk3", "xrk")]
+    + [("enable switch", name, NFET, None) for name in ("xe1", "xe2", "xe3", "xre")]
+    + [("dac fixed", f"{dac}.xf{half}.xm", NLVT, None) for dac in STAGES for half in (1, 2)]
+    + [(f"dac bit {bit}", f"{dac}.xb{bit}u01.xm", NLVT, bit) for bit in range(5) for dac in STAGES]
+    + [("bit switch", f"{dac}.xs{bit}", NFET, bit) for bit in range(5) for dac in STAGES]
+    + [("buffer tail", "xmxt", NLVT, None)]
+    + [("amplifier tail", "xmat", PLVT, None)]
+    + [("amplifier pair", name, PLVT, None) for name in ("xmap", "xman")]
+    + [("amplifier mirror", name, NFET, None) for name in ("xmad", "xmao")]
+)
+
+# The enable and bit switches work in triode by design. Their VDS is printed,
+# and their drop is judged through the devices below them.
+SWITCHES = ("enable switch", "bit switch")
 FIXED_CODES = (0, 31)
 SETTLE_NS = 24
 
+# Each record ends three ring periods after settling. Code 0 runs near 110 MHz
+# at tt and slower at ss_cold, so it gets the longest record.
+STOP_NS = {0: 64}
+STOP_DEFAULT_NS = 42
+
+# The probes need the VCO schematic's instance names, while the extraction
+# renumbers its devices. The bench therefore lists the other cells, which come
+# through the netlist, and takes the VCO from its schematic.
 DECK = """vco headroom with the ring running
 .include {header}
-{schematic}
+.include {netlist}
+.include {schematic}
 .include {fixture}
 
 .save v(ckv) v(half)
@@ -74,14 +62,34 @@ DECK = """vco headroom with the ring running
 save v(ckv) v(half) {probes}
 set searched = "$&best"
 foreach code $searched {fixed}
-  alterparam code = $code
-  reset
-  tran 50p 42n
+  let value = $code
+  let bit0 = value - 2 * floor(value / 2)
+  let bit1 = floor(value / 2) - 2 * floor(value / 4)
+  let bit2 = floor(value / 4) - 2 * floor(value / 8)
+  let bit3 = floor(value / 8) - 2 * floor(value / 16)
+  let bit4 = floor(value / 16) - 2 * floor(value / 32)
+  let level0 = {vdd} * bit0
+  let level1 = {vdd} * bit1
+  let level2 = {vdd} * bit2
+  let level3 = {vdd} * bit3
+  let level4 = {vdd} * bit4
+  alter vtrim0 dc = $&level0
+  alter vtrim1 dc = $&level1
+  alter vtrim2 dc = $&level2
+  alter vtrim3 dc = $&level3
+  alter vtrim4 dc = $&level4
+  set stop = {stop_default}n
+  if value = 0
+    set stop = {stop_zero}n
+  end
+  tran 50p $stop
   let above = v(ckv) - v(half)
 {margins}
   wrdata headroom_{{$code}}.dat above {names}
   destroy all
 end
+echo "searched code = $searched"
+rusage totcputime
 .endc
 
 .end
@@ -96,20 +104,21 @@ def deck_text(env):
     probes = []
     margins = []
     names = []
-    for index, (_, path, model, _) in enumerate(DEVICES):
+    for index, (group, path, model, _) in enumerate(DEVICES):
         vds, vdsat = probe(path, model, "vds"), probe(path, model, "vdsat")
         probes += [vds, vdsat]
-        if DEVICES[index][0] in SWITCHES:
+        if group in SWITCHES:
             margins.append(f"  let h{index} = {vds}")
         else:
             margins.append(f"  let h{index} = {vds} - {vdsat}")
         names.append(f"h{index}")
-    schematic = "\n".join(f".include {ROOT / 'circuits' / cell}.spice" for cell in SCHEMATIC)
-    return DECK.format(header=env["header"], schematic=schematic,
+    return DECK.format(header=env["header"], netlist=env["netlist"],
+                       schematic=ROOT / "circuits" / "vco.spice",
                        fixture=ROOT / "benches" / "vco_fixture.spice",
                        search=ROOT / "benches" / "trim_search.spice",
                        probes=" ".join(probes), fixed=" ".join(str(code) for code in FIXED_CODES),
-                       margins="\n".join(margins), names=" ".join(names))
+                       vdd=f"{env['vdd']:g}", stop_default=STOP_DEFAULT_NS,
+                       stop_zero=STOP_NS[0], margins="\n".join(margins), names=" ".join(names))
 
 
 def margins_at(run_dir, code):
@@ -139,8 +148,10 @@ def main():
     try:
         env = blocks.environment()
         run_dir = env["run_dir"]
-        blocks.run_ngspice(run_dir, "headroom", deck_text(env))
+        log = blocks.run_ngspice(run_dir, "headroom", deck_text(env))
         code = round(read_search(run_dir / "search.txt")["code"])
+        if round(blocks.printed(log, "searched code")) != code:
+            raise MeasurementError("the deck's searched code differs from search.txt")
         results = {trial: margins_at(run_dir, trial) for trial in (code, *FIXED_CODES)}
     except MeasurementError as error:
         print(f"vco_headroom: {error}", file=sys.stderr)

@@ -30,9 +30,24 @@ set least_margin = 1000
 set least_gain = 1000
 set least_ugf = 1e12
 
+* AC analyses keep the nodes that they read
+save v(xdut.vbp) v(xdut.o1p) v(xdut.o1n)
+let vsupply = @vdda[dc]
+set supply = "$&vsupply"
+
+* codes change through the trim sources, since a reset re-reads the whole netlist
 foreach code $searched 0 31
-  alterparam code = $code
-  reset
+  let value = $code
+  let level = $supply * (value - 2 * floor(value / 2))
+  alter vtrim0 dc = $&level
+  let level = $supply * (floor(value / 2) - 2 * floor(value / 4))
+  alter vtrim1 dc = $&level
+  let level = $supply * (floor(value / 4) - 2 * floor(value / 8))
+  alter vtrim2 dc = $&level
+  let level = $supply * (floor(value / 8) - 2 * floor(value / 16))
+  alter vtrim3 dc = $&level
+  let level = $supply * (floor(value / 16) - 2 * floor(value / 32))
+  alter vtrim4 dc = $&level
   alter iinj ac = 0
   alter iring1 ac = 0
   alter iring2 ac = 0
@@ -41,9 +56,7 @@ foreach code $searched 0 31
   alter chn = 1e-18
 
   * EN low
-  op
-  let level = 0 * v(vdda)
-  alter ven dc = $&level
+  alter ven dc = 0
   alter iinj ac = 1
   ac dec 40 1k 10g
   let zclosed = v(xdut.vbp)
@@ -64,9 +77,7 @@ foreach code $searched 0 31
   alter chold = 1e-18
 
   * EN high, ring at its balanced point
-  op
-  let level = 1 * v(vdda)
-  alter ven dc = $&level
+  alter ven dc = $supply
   alter iinj ac = 1
   ac dec 40 1k 10g
   let zclosed = v(xdut.vbp)
