@@ -40,9 +40,9 @@ SWITCHES = ("enable switch", "bit switch")
 FIXED_CODES = (0, 31)
 SETTLE_NS = 24
 
-# Each record ends three ring periods after settling. Code 0 runs near 110 MHz
-# at tt and slower at ss_cold, so it gets the longest record.
-STOP_NS = {0: 64}
+# Each record ends three ring periods after settling. Code 0 runs near 118 MHz
+# at tt, so codes below 8 get the longer record.
+STOP_LOW_NS = 64
 STOP_DEFAULT_NS = 42
 
 # The probes need the VCO schematic's instance names, while the extraction
@@ -79,8 +79,8 @@ foreach code $searched {fixed}
   alter vtrim3 dc = $&level3
   alter vtrim4 dc = $&level4
   set stop = {stop_default}n
-  if value = 0
-    set stop = {stop_zero}n
+  if value < 8
+    set stop = {stop_low}n
   end
   tran 50p $stop
   let above = v(ckv) - v(half)
@@ -118,7 +118,7 @@ def deck_text(env):
                        search=ROOT / "benches" / "trim_search.spice",
                        probes=" ".join(probes), fixed=" ".join(str(code) for code in FIXED_CODES),
                        vdd=f"{env['vdd']:g}", stop_default=STOP_DEFAULT_NS,
-                       stop_zero=STOP_NS[0], margins="\n".join(margins), names=" ".join(names))
+                       stop_low=STOP_LOW_NS, margins="\n".join(margins), names=" ".join(names))
 
 
 def margins_at(run_dir, code):
