@@ -47,7 +47,7 @@ review-d3:
 # EN rising 0, 2.5, 5 and 7.5 ns after a clock edge
 review-d4:
 	mkdir -p build/review
-	$(REVIEW) adc_sine_phase --corner tt --samples 0 --at en_phase=11n,13.5n,16n,18.5n 2>&1 | tee build/review/d4.log
+	$(REVIEW) adc_sine_phase --corner tt --samples 0 --at en_phase=11e-9,13.5e-9,16e-9,18.5e-9 2>&1 | tee build/review/d4.log
 
 # path noise with the linear VCO's summing node
 review-r5:

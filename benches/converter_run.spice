@@ -11,5 +11,5 @@ let div = v(xadc.xdivider.div)
 set wr_singlescale
 set wr_vecnames
 wrdata converter.dat v(en) v(clk) v(dout) v(ckv) div i(vdda) i(vddd)
-rusage totcputime
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc

@@ -164,6 +164,6 @@ alter een gain = 0
 op
 let clamp_mv = 1000 * (v(vint) - v(vref))
 print clamp_mv
-rusage time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

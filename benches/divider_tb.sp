@@ -186,6 +186,7 @@ while j lt count2 - 1
   let j = j + 1
 end
 print failures_400 cycles_400 skipped_400
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 
 .end

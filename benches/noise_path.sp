@@ -39,6 +39,6 @@ set rlone = "$&rlone_kohm"
 noise v(rnode) Ires lin 11 9.5k 10.5k
 let res_noise_ratio = onoise_total^2 / (4 * boltz * 300.15 * $rlone * 1000 * 1000)
 print res_noise_ratio
-rusage time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

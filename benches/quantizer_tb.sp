@@ -89,6 +89,7 @@ meas tran iq_avg avg i(vddq) from=20n to=130n
 let quantizer_current_ua = -(ia_avg + iq_avg)*1e6 - 10
 let preamp_current_ua = -ia_avg*1e6 - 10
 print quantizer_current_ua preamp_current_ua
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 
 .end

@@ -60,6 +60,6 @@ let tail_deg = 180 / pi * cph(tail_ratio)
 let tail_phase_1m_deg = tail_deg[40]
 let tail_mag_1m_pct = 100 * (abs(tail_ratio[40]) - 1)
 print tail_phase_1m_deg tail_mag_1m_pct
-rusage time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -78,6 +78,6 @@ let nb_unit_ua = 1e6 * inb[4]
 let iv_min = vecmin(v(iv))
 let iv_max = vecmax(v(iv))
 print margin_mv gm_uav gm_wide_uav iop0_ua i_minus_ua i_plus_ua iff_gain iff_gain_small iff0_ua iff_gain_vint supply_ua nb_unit_ua iv_min iv_max
-rusage time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -89,7 +89,7 @@ foreach code $searched {fixed}
   destroy all
 end
 echo "searched code = $searched"
-rusage totcputime
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 
 .end

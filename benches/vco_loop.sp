@@ -127,7 +127,7 @@ let phase_margin_deg = $least_margin
 let stage_gain = $least_gain
 let unity_gain_mhz = $least_ugf / 1e6
 print phase_margin_deg stage_gain unity_gain_mhz
-rusage time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 
 .end

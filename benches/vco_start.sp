@@ -15,7 +15,7 @@ wrdata vco_start.dat v(en) v(ckv)
 * supply current, for the datasheet
 let supply_ua = -1e6 * mean(i(vdda)) - 1e6 * mean(i(vddd))
 print supply_ua
-rusage time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 
 .end
