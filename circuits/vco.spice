@@ -5,23 +5,24 @@
 * extracted netlist carry the same heads.
 .subckt vco_unit D G VSS
 XM D G s VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=2 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ lvt keeps IV low at ss_cold; short, so the DAC and master gates load the mirror with about 6 pF
-XR1 s m VSS sky130_fd_pr__res_high_po w=0.35 l=22.5 $ 46.7k in all, 0.11 V at tt's 2.4 uA a unit, all the cascode leaves
+XR1 s m VSS sky130_fd_pr__res_high_po w=0.35 l=22.5 $ 46.7k in all, 0.11 V at tt's 2.3 uA a unit, all the cascode leaves
 XR2 m VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
 .ends vco_unit
 
 * fixed part of the DAC and summing master as wide devices
-* Each keeps the units' current density (W over 1.25 um units) and their
-* degeneration drop. The kit bins the lvt device by width, so with 0.45 V on
-* its drain a 1.25 um unit copies 9 % less than its share of the master at tt
-* (12 % at ss_cold, 6 % at ff_hot), while a fixed half copies its share within
-* 1.5 %.
+* Both are drawn 10 % narrower than their units' total width, and keep the
+* units' degeneration drop. The kit bins the lvt device by width, so at full
+* width a 1.25 um unit with 0.45 V on its drain copied 9 % less than its share
+* of the master at tt (12 % at ss_cold, 6 % at ff_hot). Narrowed, it copies 5 %
+* less at tt (9 % at ss_cold, 1 % at ff_hot), a fixed half still copies its
+* share within 1.6 %, and code 16 runs at 226 MHz at tt rather than 220 MHz.
 .subckt vco_fixed D G VSS
-XM D G s VSS sky130_fd_pr__nfet_01v8_lvt w=14.375 l=2 nf=1 ad=4.169 as=4.169 pd=29.33 ps=29.33 $ 11.5 units
+XM D G s VSS sky130_fd_pr__nfet_01v8_lvt w=12.94 l=2 nf=1 ad=3.753 as=3.753 pd=26.46 ps=26.46 $ 11.5 units, 10 % narrow
 XR1 s VSS VSS sky130_fd_pr__res_high_po w=1.41 l=16.42 $ 4.06k, the unit's 46.7k over 11.5
 .ends vco_fixed
 
 .subckt vco_master D G VSS
-XM D G s VSS sky130_fd_pr__nfet_01v8_lvt w=18.125 l=2 nf=1 ad=5.256 as=5.256 pd=36.83 ps=36.83 $ 14.5 units
+XM D G s VSS sky130_fd_pr__nfet_01v8_lvt w=16.31 l=2 nf=1 ad=4.73 as=4.73 pd=33.2 ps=33.2 $ 14.5 units, 10 % narrow
 XR1 s VSS VSS sky130_fd_pr__res_high_po w=1.41 l=12.78 $ 3.22k, the unit's 46.7k over 14.5
 .ends vco_master
 
@@ -185,7 +186,7 @@ XMK o1p enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * follows IV, and so the ring's frequency.
 XMXA xa o3p xs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times the first cut's area, for matching
 XMXB xb o3n xs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMXT xs ivg sxt VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=2 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ ten units at the master's density, 24 uA at tt, enough for 405 MHz at ss_cold
+XMXT xs ivg sxt VSS sky130_fd_pr__nfet_01v8_lvt w=11.25 l=2 nf=1 ad=3.263 as=3.263 pd=23.08 ps=23.08 $ ten units at the master's density, 24.6 uA at tt; CKV still toggles at code 31 at ss_cold (352 MHz)
 XRXT sxt VSS VSS sky130_fd_pr__res_high_po w=1.41 l=19.04 $ 4.66k, the unit's 46.7k over 10
 XMXPA xa xa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMXPB xb xb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
