@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from scipy.signal.windows import blackmanharris
 
-from wacringadc import model
+from wacringadc import blocks, model
 from wacringadc.measure import sndr_db
 from wacringadc.model import ParameterError
 
@@ -77,6 +77,59 @@ def test_dc_density_follows_the_tuning_curve(params, inputs):
     for vin, value in zip(inputs, found):
         assert value == pytest.approx(expected_density(params, vin), abs=0.002)
     assert abs(found[0] - found[1]) > 0.2
+
+
+def density_inputs(raw):
+    """What tuning() and pump_table() return, taken from the case file."""
+    curve = {"code": raw["code"], "trials_hz": {}, "stage_slope_v_per_s": 1e9,
+             "vin_v": raw["tuning"]["vin_v"], "f_hz": raw["tuning"]["f_hz"]}
+    pumps = {key: raw[key] for key in ("vref_v", "vint_v", "pump_a", "iff_a_per_v",
+                                       "iff_offset_a", "c_int_f")}
+    return curve, pumps
+
+
+def test_density_parameters_give_the_full_files_density(params):
+    raw = json.loads(CASE.read_text())
+    values = blocks.density_parameters(*density_inputs(raw), "tt", 1.8)
+    assert "ring_noise" not in values and "quantizer_offset_v" not in values
+    # known answer: the frequency ratio less 2 at the test level
+    found = model.density(values, 0.05, 20000)
+    assert found == pytest.approx(expected_density(params, 0.05), abs=0.002)
+    assert model.density(raw, 0.05, 20000) == found
+
+
+@pytest.mark.parametrize("key", ["c_int_f", "vref_v", "pump_a", "tuning"])
+def test_density_without_a_key_fails(key):
+    values = blocks.density_parameters(*density_inputs(json.loads(CASE.read_text())), "tt", 1.8)
+    del values[key]
+    with pytest.raises(ParameterError, match=key):
+        model.density(values, 0.05, 1000)
+
+
+# Swing noise groups
+
+def test_swing_groups_follow_the_nets(tmp_path):
+    netlist = tmp_path / "vco.spice"
+    netlist.write_text("""* extracted order and names
+.subckt vco IV NB VDDA VSS
+X1 vrep vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+X2 xrt_d4 IV net_1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=2
+X3 net_1_2 net_1_3 VSS sky130_fd_pr__res_high_po_0p35 l=22.5
+X4 net_1_3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=22.5
+X5 vl NB swn VSS sky130_fd_pr__nfet_01v8 w=16 l=8
+X6 vbp vl at VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+X7 IV bd sbo1 VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=4
+X8 bd bd sbd VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=4
+X9 pl NB spn VSS sky130_fd_pr__nfet_01v8 w=8 l=8
+X10 o1n vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+X11 VDDA vl sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+C1 vl VSS 1f
+.ends vco
+""")
+    groups = blocks.swing_groups(blocks.subckt_devices(netlist, "vco"))
+    assert groups == {"x1": "replica", "x2": "replica", "x3": "replica", "x4": "replica",
+                      "x5": "vl_reference", "x6": "replica", "x8": "base_diode",
+                      "x9": "tail_reference"}
 
 
 # Distortion

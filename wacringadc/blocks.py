@@ -15,13 +15,7 @@ from .waveform import MeasurementError, edges
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 CLOCK_HZ = 100e6
-TARGET_HZ = 250e6
-
-# seven DC inputs over the test level, each its own run from enable, because the
-# replica loop takes tens of ns to follow a step of IV
-TUNING_LEVELS = (-0.1, -0.0667, -0.0333, 0.0, 0.0333, 0.0667, 0.1)
-TUNING_PERIODS = 12
-
+T_MC_S = 0.6e-9
 NUMBER = r"([-+0-9.eE]+)"
 
 
@@ -46,9 +40,19 @@ def cpu_minutes():
     return sum(usage.ru_utime + usage.ru_stime for usage in used) / 60
 
 
+# CPU seconds of each ngspice run of this process, by deck name
+RUN_SECONDS = {}
+
+
+def children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_ngspice(run_dir, name, deck):
     """Runs one deck in run_dir and returns its log. Any error fails."""
     run_dir = Path(run_dir)
+    before = children_seconds()
     (run_dir / ".spiceinit").write_text("set num_threads=1\n")
     path = run_dir / f"{name}.sp"
     path.write_text(deck)
@@ -57,6 +61,7 @@ def run_ngspice(run_dir, name, deck):
                             text=True, env=dict(os.environ, ROOT=str(ROOT)))
     log = result.stdout + result.stderr
     (run_dir / f"{name}.log").write_text(log)
+    RUN_SECONDS[name] = children_seconds() - before
     if result.returncode != 0:
         raise MeasurementError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
     for line in log.splitlines():
@@ -89,6 +94,33 @@ def read_columns(path, count):
 
 # VCO tuning curve at the code the decks' own search finds
 
+# The trim search of benches/trim_search.spice, trial for trial, with two changes
+# that leave its codes and frequencies as they are: sources are changed with
+# alter, because alterparam needs a reset that parses the whole netlist and the
+# kit's models again (about 12 s each), and a trial the successive approximation
+# has already run is not run again for the neighbours. Each trial stops once it
+# has the third rise after 16 ns, at the lowest frequency a code can have.
+SEARCH_TARGET_HZ = 250e6
+SEARCH_SETTLE = 16e-9
+SEARCH_FLOOR_HZ = (100e6, 6.5e6)
+
+# one run from enable for each input, because the replica loop takes tens of ns
+# to follow a step of IV; an even count of periods, because CKV's period
+# alternates by about 0.1 ns with the divider's modulus
+TUNING_LEVELS = (-0.1, -0.0667, -0.0333, 0.0, 0.0333, 0.0667, 0.1)
+TUNING_SETTLE = 30e-9
+TUNING_PERIODS = 12
+TUNING_FLOOR_KV = 150e6
+
+SEARCH_TRIAL = """{indent}{alters}
+{indent}let stop = {settle} + 3.3 / ({floor_hz} + {floor_slope} * trial)
+{indent}tran 50p $&stop
+{indent}let above = v(ckv) - v(half)
+{indent}meas tran vco_period trig above val=0 rise=1 td={settle} targ above val=0 rise=3 td={settle}
+{indent}let trialf = 2 / vco_period
+{indent}echo "search: code $&trial f $&trialf"
+{indent}destroy all"""
+
 TUNING_DECK = """model tuning curve
 .include {header}
 .include {netlist}
@@ -96,15 +128,26 @@ TUNING_DECK = """model tuning curve
 
 .save v(ckv) v(half) v(xdut.o1p) v(xdut.o1n)
 
+.control
+* Vectors made while an analysis's plot is current vanish with it, so those
+* that outlive a run are made here first.
+let trialf = 0
+let level = 0
+let stop = 0
+let expected = 0
 {search}
 
-.control
+* tuning at the chosen code, each input from enable
 foreach value {levels}
-  alterparam vin = $value
-  reset
-  tran 50p 95n
+  let level = 1.0 + $value / 2
+  alter vinp dc = $&level
+  let level = 1.0 - $value / 2
+  alter vinn dc = $&level
+  let expected = bestf + {floor_kv} * $value
+  let stop = {settle} + {stop_periods} / expected
+  tran 50p $&stop
   let above = v(ckv) - v(half)
-  meas tran tuning_period trig above val=0 rise=1 td=30n targ above val=0 rise={last} td=30n
+  meas tran tuning_period trig above val=0 rise=1 td={settle} targ above val=0 rise={last} td={settle}
   let frequency = {periods} / tuning_period
   echo "tuning: vin $value f $&frequency"
   if $value = 0
@@ -118,35 +161,125 @@ end
 .end
 """
 
+SEARCH_CONTROL = """let target = {target}
+let trimcode = 0
+let trimbit = 16
+let acceptf = 0
+let lastcode = -1
+let lastf = 0
+let best = 0
+let bestf = 0
 
-def search_block(code):
-    """The decks' own search, or a fixed code."""
-    if code is None:
-        return f".include {BENCHES / 'trim_search.spice'}"
-    return f".control\nalterparam code = {int(code)}\n.endc"
+* successive approximation from code 16
+dowhile trimbit >= 1
+  let trial = trimcode + trimbit
+{trial}
+  let lastcode = trial
+  let lastf = trialf
+  if trialf <= target
+    let trimcode = trial
+    let acceptf = trialf
+  end
+  let trimbit = trimbit / 2
+end
+
+* neighbours, the nearer to the target kept
+let last = trimcode + 1
+if last > 31
+  let last = 31
+end
+let trial = trimcode
+dowhile trial <= last
+  if trial = lastcode
+    let trialf = lastf
+  else
+    if trial = trimcode
+      if trimcode > 0
+        let trialf = acceptf
+      else
+{neighbour}
+      end
+    else
+{neighbour}
+    end
+  end
+  if bestf = 0
+    let best = trial
+    let bestf = trialf
+  else
+    if abs(trialf - target) < abs(bestf - target)
+      let best = trial
+      let bestf = trialf
+    end
+  end
+  let trial = trial + 1
+end
+echo "search: chosen code $&best f $&bestf"
+{chosen}"""
+
+
+def code_alters(code_expression, vdd, indent=""):
+    """alter lines that set the trim sources to a code held in a vector."""
+    lines = []
+    for bit in range(5):
+        weight = 2 ** bit
+        lines.append(f"{indent}let level = {vdd:g} * (floor({code_expression} / {weight}) "
+                     f"- 2 * floor({code_expression} / {2 * weight}))")
+        lines.append(f"{indent}alter vtrim{bit} dc = $&level")
+    return "\n".join(lines).lstrip()
+
+
+def search_control(code, vdd):
+    """The trim search, or a fixed code, as control lines that leave bestf set."""
+    if code is not None:
+        return (f"let best = {int(code)}\nlet trial = best\n"
+                f"{search_trial(vdd, '')}\nlet bestf = trialf\n"
+                'echo "search: chosen code $&best f $&bestf"')
+    return SEARCH_CONTROL.format(target=SEARCH_TARGET_HZ, trial=search_trial(vdd, "  "),
+                                 neighbour=search_trial(vdd, "        "),
+                                 chosen=code_alters("best", vdd))
+
+
+def search_trial(vdd, indent):
+    return SEARCH_TRIAL.format(indent=indent, alters=code_alters("trial", vdd, indent),
+                               settle=SEARCH_SETTLE, floor_hz=SEARCH_FLOOR_HZ[0],
+                               floor_slope=SEARCH_FLOOR_HZ[1])
 
 
 def read_search_log(log, run_dir, code):
     trials = re.findall(rf"^search: code {NUMBER} f {NUMBER}", log, re.MULTILINE)
     found = {round(float(trial)): float(value) for trial, value in trials}
-    if code is not None:
-        return int(code), found
-    path = Path(run_dir) / "search.txt"
+    chosen = re.findall(rf"^search: chosen code {NUMBER} f {NUMBER}", log, re.MULTILINE)
+    if len(chosen) != 1:
+        raise MeasurementError("the search chose no code")
+    best = round(float(chosen[0][0]))
+    if code is None and len(found) < 5:
+        raise MeasurementError(f"incomplete trim search, {len(found)} trials")
+    if best not in found:
+        raise MeasurementError(f"the search chose code {best}, which it did not try")
+    Path(run_dir, "search.txt").write_text(f"code = {best}\ncentre_hz = {found[best]:.6g}\n")
+    return best, found
+
+
+def header_vdd(header):
+    """The supply that a corner's header sets as .param vdd."""
+    path = Path(header)
     if not path.is_file():
-        raise MeasurementError("the search wrote no search.txt")
-    text = path.read_text()
-    match = re.search(rf"code = {NUMBER}", text)
-    if not match or len(trials) < 6:
-        raise MeasurementError("incomplete trim search")
-    return round(float(match.group(1))), found
+        raise MeasurementError(f"{path}: no header")
+    found = re.findall(rf"^\.param\s+vdd\s*=\s*{NUMBER}", path.read_text(), re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise MeasurementError(f"{path.name} sets no vdd")
+    return float(found[-1])
 
 
 def tuning(run_dir, header, netlist, code=None):
     """Frequency at each DC input at the searched or given code, and the
     slope of stage 1's output where it crosses zero at zero input."""
+    vdd = header_vdd(header)
     deck = TUNING_DECK.format(header=header, netlist=netlist, fixture=BENCHES / "vco_fixture.spice",
-                              search=search_block(code), periods=TUNING_PERIODS,
-                              last=TUNING_PERIODS + 1,
+                              search=search_control(code, vdd), settle=TUNING_SETTLE,
+                              periods=TUNING_PERIODS, last=TUNING_PERIODS + 1,
+                              stop_periods=TUNING_PERIODS + 1.5, floor_kv=TUNING_FLOOR_KV,
                               levels=" ".join(f"{level:g}" for level in TUNING_LEVELS))
     log = run_ngspice(run_dir, "tuning", deck)
     chosen, trials = read_search_log(log, run_dir, code)
@@ -160,7 +293,7 @@ def tuning(run_dir, header, netlist, code=None):
         raise MeasurementError("tuning: a frequency is not a positive number")
 
     time, stage = read_columns(Path(run_dir) / "tuning_stage.dat", 1)
-    slope = crossing_slope(time, stage, 30e-9, time[-1])
+    slope = crossing_slope(time, stage, TUNING_SETTLE, time[-1])
     return {"code": chosen, "trials_hz": trials, "stage_slope_v_per_s": slope,
             "vin_v": vin, "f_hz": frequency}
 
@@ -215,15 +348,28 @@ def code_sweep(run_dir, header, netlist, codes=range(32)):
     return found
 
 
-# pump currents into VINT in each switch state, IFF, C and the leak
+# input-path fixture: pump table, path noise and the ring's noise in one run
 
-PUMP_DECK = """model pump table
+FIXTURE_DECK = """model {title}
 .include {header}
 .include {netlist}
 .include {fixture}
 
+* stage 1's input, held at the ring's bias points by the ring section
+Vforce xo.o3p xo.o3n dc 0
+
 .control
-* Vectors made before an analysis vanish with its plot, so levels are kept as variables.
+* Vectors made while an analysis's plot is current vanish with it, so levels
+* are kept as variables.
+{sections}
+.endc
+
+.end
+"""
+
+# pump currents into VINT in each switch state, IFF, C and the leak
+
+PUMP_SECTION = """* VINT's levels about VREF
 op
 let level = v(vref) - 0.3
 set vint0 = "$&level"
@@ -232,11 +378,12 @@ set vint1 = "$&level"
 let level = v(vref) + 0.3
 set vint2 = "$&level"
 print level
+destroy all
 
 * switch states: UP then BIT, each low or high
 {states}
 
-* IFF: both pumps low, VINT at VREF, +-50 mV in
+* IFF: both pumps low, VINT at VREF, +-25 mV a side in
 alter vup dc = 0
 alter vupb dc = {vdd}
 alter vbit dc = 0
@@ -246,10 +393,12 @@ alter vdp dc = 0.025
 op
 let iff = i(vint)
 set iff_plus = "$&iff"
+destroy all
 alter vdp dc = -0.025
 op
 let iff_gain = (i(vint) - $iff_plus) / -0.1
 print iff_gain
+destroy all
 
 * integrator capacitance at VREF, from its admittance at 1 MHz
 alter vdp dc = 0
@@ -258,9 +407,10 @@ alter @vint[acmag] = 1
 ac lin 1 1meg 1meg
 let c_int = abs(imag(i(vint))) / (2 * pi * 1e6)
 print c_int
-.endc
-
-.end
+destroy all
+alter @vint[acmag] = 0
+alter @vdp[acmag] = 1
+alter vint dc = 0.95
 """
 
 PUMP_STATE = """alter vup dc = {up_level}
@@ -271,6 +421,7 @@ alter vint dc = $vint{point}
 op
 let pump = i(vint)
 echo "pump: up {up} bit {bit} vint $vint{point} i $&pump"
+destroy all
 """
 
 
@@ -285,12 +436,16 @@ def pump_states(vdd):
     return "\n".join(lines)
 
 
-def pump_table(run_dir, header, netlist, vdd):
-    """Current into VINT at VREF and VREF +- 0.3 V in the four switch states,
-    with the real V-to-I's IFF at zero input; IFF's gain; the capacitance."""
-    deck = PUMP_DECK.format(header=header, netlist=netlist, fixture=BENCHES / "input_path.spice",
-                            states=pump_states(vdd), vdd=vdd)
-    log = run_ngspice(run_dir, "pump", deck)
+def pump_section(vdd):
+    return PUMP_SECTION.format(states=pump_states(vdd), vdd=vdd)
+
+
+def fixture_deck(title, header, netlist, sections):
+    return FIXTURE_DECK.format(title=title, header=header, netlist=netlist,
+                               fixture=BENCHES / "input_path.spice", sections="\n".join(sections))
+
+
+def read_pumps(log):
     rows = re.findall(rf"^pump: up {NUMBER} bit {NUMBER} vint {NUMBER} i {NUMBER}", log, re.MULTILINE)
     if len(rows) != 12:
         raise MeasurementError(f"pump table: {len(rows)} of 12 points")
@@ -311,33 +466,295 @@ def pump_table(run_dir, header, netlist, vdd):
     }
 
 
+def pump_table(run_dir, header, netlist, vdd):
+    """Current into VINT at VREF and VREF +- 0.3 V in the four switch states,
+    with the real V-to-I's IFF at zero input; IFF's gain; the capacitance."""
+    log = run_ngspice(run_dir, "pump", fixture_deck("pump table", header, netlist, [pump_section(vdd)]))
+    return read_pumps(log)
+
+
 # input-referred noise of the path from the input to the summing node
 
-PATH_NOISE_DECK = """model path noise
-.include {header}
-.include {netlist}
-.include {fixture}
-
-.control
-op
-noise v(iv) vdp dec 10 100 1meg 1
+PATH_SECTION = """* input-referred noise at the summing node
+noise v(iv) vdp dec 10 100 1meg
 setplot noise1
 wrdata path_noise.dat inoise_spectrum
-.endc
-
-.end
+destroy all
 """
 
 
-def path_noise(run_dir, header, netlist):
+def read_path_noise(run_dir):
     """One-sided PSD of the differential input noise that has the summing
     node's noise. The deck drives half the input, so the PSD is 4 times its own."""
-    deck = PATH_NOISE_DECK.format(header=header, netlist=netlist, fixture=BENCHES / "input_path.spice")
-    run_ngspice(run_dir, "path_noise", deck)
     frequency, density = read_columns(Path(run_dir) / "path_noise.dat", 1)
     if len(frequency) < 20 or not np.all(np.isfinite(density)) or np.any(density <= 0):
         raise MeasurementError("path noise: spectrum missing or not positive")
     return {"f_hz": frequency.tolist(), "psd_v2_per_hz": (4 * density ** 2).tolist()}
+
+
+# the ring's own noise: stage 1 with the ring broken at its input, and the
+# swing's noise from the replica loop's sources
+
+# the crossing's bias points, and stage 1 fully switched for the swing
+RING_CROSSING = (-0.06, 0.0, 0.06)
+RING_SWITCHED = 0.75
+
+RING_CROSSING_POINT = """alter vforce dc = {point}
+noise v(xo.o1p, xo.o1n) vdp dec 10 1k 1g
+setplot noise1
+wrdata ring_stage_{point}.dat onoise_spectrum
+destroy all
+"""
+
+RING_SECTION = """* the ring running: EN high at the chosen code, stage 1's input held
+alter ven dc = {vdd}
+{trim}
+alter @vdp[acmag] = 0
+{crossing}
+* stage 1 switched: swing, supply and every device's noise at the swing
+alter vforce dc = {switched}
+op
+let ring_supply = -i(vdda) - i(vddv)
+let swing = v(xo.o1p) - v(xo.o1n)
+echo "ring: swing $&swing supply $&ring_supply"
+destroy all
+noise v(xo.o1p, xo.o1n) vdp dec 10 1k 1g 1
+setplot noise1
+set filetype = binary
+write ring_swing.raw
+destroy all
+"""
+
+
+def trim_alters(code, vdd):
+    bits = [(code >> bit) & 1 for bit in range(5)]
+    return "\n".join(f"alter vt{bit} dc = {vdd * value:.4g}" for bit, value in enumerate(bits))
+
+
+def ring_section(code, vdd):
+    crossing = "\n".join(RING_CROSSING_POINT.format(point=f"{point:g}") for point in RING_CROSSING)
+    return RING_SECTION.format(vdd=vdd, trim=trim_alters(code, vdd), crossing=crossing,
+                               switched=RING_SWITCHED)
+
+
+def read_raw(path):
+    """Names and real columns of a binary ngspice raw file of one plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path.name} was not written")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasurementError(f"{path.name} is not a binary raw file")
+    header = data[:marker].decode(errors="replace")
+    flags = re.search(r"^Flags:\s*(.*)$", header, re.MULTILINE)
+    count = re.search(r"^No\. Variables:\s*(\d+)", header, re.MULTILINE)
+    points = re.search(r"^No\. Points:\s*(\d+)", header, re.MULTILINE)
+    if not (flags and count and points) or "complex" in flags.group(1):
+        raise MeasurementError(f"{path.name}: unreadable header")
+    count, points = int(count.group(1)), int(points.group(1))
+    listing = header[header.index("Variables:") + len("Variables:"):].split("\n")
+    names = [line.split()[1] for line in listing if len(line.split()) >= 3]
+    values = np.frombuffer(data[marker + len("Binary:\n"):], dtype="<f8")
+    if len(names) != count or values.size != count * points:
+        raise MeasurementError(f"{path.name}: {len(names)} names and {values.size} values "
+                               f"for {count} vectors of {points} points")
+    return names, values.reshape(points, count)
+
+
+# The swing's sources, by the nets their terminals touch. The same rules serve
+# the schematic and the extracted netlist, where the VCO's devices are
+# renumbered and only their nets keep names. Nets named net_* carry no name in
+# the extraction (a DAC unit's inner nodes), so a device there takes the group
+# of the device it shares that net with.
+REPLICA_NETS = {"vrep", "crep", "mrep", "trep", "am", "at"}
+SHARED_NETS = (("vl_reference", {"vl", "swn"}), ("tail_reference", {"pl", "spn"}),
+               ("base_diode", {"bd", "sbd", "sbn"}))
+PATH_NETS = {"iv"}
+
+
+def subckt_devices(netlist, name):
+    """Instance name and its nets for every device line of one subcircuit."""
+    lines = []
+    inside = False
+    for raw in Path(netlist).read_text().splitlines():
+        line = raw.strip()
+        lowered = line.lower()
+        if lowered.startswith(".subckt"):
+            inside = lowered.split()[1] == name
+            continue
+        if inside and lowered.startswith(".ends"):
+            break
+        if not inside or not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    if not lines:
+        raise MeasurementError(f"the netlist has no subcircuit {name}")
+    # capacitors make no noise
+    devices = {}
+    for line in lines:
+        tokens = [token for token in line.split("$")[0].split() if "=" not in token]
+        if tokens[0][0].lower() in "xmr" and len(tokens) >= 3 and "cap" not in tokens[-1].lower():
+            devices[tokens[0].lower()] = {net.lower() for net in tokens[1:-1]}
+    return devices
+
+
+def swing_groups(devices):
+    """Group of each device of the VCO that feeds the swing: the replica's own
+    (loads, replica tail and swing amplifier), or one of the shared references."""
+    groups = {}
+    for device, nets in devices.items():
+        if nets & REPLICA_NETS or any(net.startswith("xrt_") for net in nets):
+            groups[device] = "replica"
+        elif nets & PATH_NETS:
+            groups[device] = None
+        else:
+            groups[device] = next((group for group, names in SHARED_NETS if nets & names), None)
+
+    inner = {}
+    for device, nets in devices.items():
+        for net in nets:
+            if net.startswith("net_"):
+                inner.setdefault(net, set()).add(device)
+    changed = True
+    while changed:
+        changed = False
+        for members in inner.values():
+            found = {groups[device] for device in members} - {None}
+            if len(found) == 1:
+                group = found.pop()
+                for device in members:
+                    if groups[device] is None:
+                        groups[device] = group
+                        changed = True
+    return {device: group for device, group in groups.items() if group}
+
+
+def device_totals(names):
+    """Columns of the per-device totals in a noise plot, by instance path.
+
+    ngspice writes each device's total as onoise_<kind>.<path> and its parts
+    under the same name with a suffix (_id, _1overf, _thermal and so on).
+    """
+    noise = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(noise)
+    totals = {}
+    for name in noise:
+        stem, _, _ = name.rpartition("_")
+        if stem in known:
+            continue
+        _, _, path = name[len("onoise_"):].partition(".")
+        if not path:
+            raise MeasurementError(f"unexpected noise vector {name}")
+        totals[name] = path.lower().split(".")
+    return totals
+
+
+def swing_noise(run_dir, netlist):
+    """PSD of the swing (V^2/Hz) from each group of sources, and the stage's
+    own devices' share of the whole output noise at 1 MHz for the record."""
+    names, columns = read_raw(Path(run_dir) / "ring_swing.raw")
+    frequency = columns[:, names.index("frequency")]
+    whole = columns[:, names.index("onoise_spectrum")] ** 2
+    groups = swing_groups(subckt_devices(netlist, "vco"))
+    spectra = {"replica": np.zeros(len(frequency)), "iref_nb": np.zeros(len(frequency))}
+    spectra.update({group: np.zeros(len(frequency)) for group, _ in SHARED_NETS})
+    matched = set()
+    for name, path in device_totals(names).items():
+        group = None
+        if path[0] == "xb":
+            group = "iref_nb"
+        elif path[0] == "xo" and len(path) >= 2:
+            group = groups.get(path[1])
+            if group:
+                matched.add(path[1])
+        if group:
+            spectra[group] += columns[:, names.index(name)] ** 2
+    missing = sorted(set(groups) - matched)
+    if missing:
+        raise MeasurementError(f"ring noise: no noise vector for {', '.join(missing[:5])}")
+    if not np.all(spectra["replica"] > 0) or not np.all(spectra["iref_nb"] > 0):
+        raise MeasurementError("ring noise: the replica or the bias block gave no noise")
+    return frequency, spectra, whole
+
+
+def ring_noise(run_dir, netlist, log, vdd, centre_hz, slope_v_per_s, temp_c):
+    """Frequency-noise PSD of the ring from .noise of stage 1 at three bias
+    points of its input, and of the swing, with the transient's slope at the
+    crossing.
+
+    Each zero crossing of a stage output is moved by the node's noise voltage
+    over its slope, var(t) = v_n^2 / slope^2, with v_n^2 the node's whole
+    .noise integral at the bias points inside the transition. Six independent
+    crossings a period give var(T), and white frequency noise S_f = 2 f0^3 var(T).
+    The stage's own flicker is left out, because a symmetric differential stage
+    turns little of it into phase noise.
+
+    The swing's noise is the sum of the contributions, at stage 1's switched
+    output, of the replica loop's own sources and of the references it shares
+    with the rest of the converter. f goes as 1/VSW, so that noise reaches the
+    frequency with its whole spectrum. The path's sources, which reach VBP
+    through IV, are left out: the replica holds the swing against IV, and the
+    path's noise is counted at the input.
+    """
+    run_dir = Path(run_dir)
+    rows = re.findall(rf"^ring: swing {NUMBER} supply {NUMBER}", log, re.MULTILINE)
+    if len(rows) != 1:
+        raise MeasurementError("ring noise: no swing at the switched point")
+    swing = abs(float(rows[0][0]))
+    ring_power = vdd * float(rows[0][1])
+
+    node_var = []
+    for point in RING_CROSSING:
+        frequency, noise = read_columns(run_dir / f"ring_stage_{point:g}.dat", 1)
+        if len(frequency) < 20 or not np.all(np.isfinite(noise)) or np.any(noise <= 0):
+            raise MeasurementError(f"ring noise: bad spectrum at {point} V")
+        node_var.append(float(np.trapezoid(noise ** 2, frequency)))
+    crossing_var = np.mean(node_var) / slope_v_per_s ** 2
+    period_var = 6 * crossing_var
+    stage_white = 2 * centre_hz ** 3 * period_var
+
+    swing_frequency, spectra, whole = swing_noise(run_dir, netlist)
+    if not np.allclose(swing_frequency, frequency, rtol=1e-6):
+        raise MeasurementError("ring noise: the stage and swing spectra have other frequencies")
+    sensitivity = (centre_hz / swing) ** 2
+    shared = sensitivity * sum(spectra[group] for group in spectra if group != "replica")
+    rest = stage_white + sensitivity * spectra["replica"]
+    total = shared + rest
+
+    keep = frequency <= 50e6
+    at_1mhz = float(np.interp(1e6, frequency[keep], total[keep]))
+    l_1mhz = 10 * np.log10(at_1mhz / (2 * 1e6 ** 2))
+
+    def share(spectrum):
+        return float(np.interp(1e6, frequency[keep], spectrum[keep]) / at_1mhz)
+
+    # power-and-swing formula of a differential ring, for comparison only: eta = 1 and
+    # V_char = 0.1 V, with P the VCO's and the bias block's supply
+    boltzmann = 1.380649e-23
+    kelvin = temp_c + 273.15
+    characteristic = 0.1
+    formula = 8 / 3 * 3 * boltzmann * kelvin / ring_power * swing / characteristic * (centre_hz / 1e6) ** 2
+    return {
+        "f_hz": frequency[keep].tolist(),
+        "sf_hz2_per_hz": total[keep].tolist(),
+        "shared_sf_hz2_per_hz": shared[keep].tolist(),
+        "rest_sf_hz2_per_hz": rest[keep].tolist(),
+        "l_1mhz_dbc_hz": float(l_1mhz),
+        "cross_check_l_1mhz_dbc_hz": float(10 * np.log10(formula)),
+        "stage_share_1mhz": stage_white / at_1mhz,
+        "swing_share_1mhz": 1 - stage_white / at_1mhz,
+        "shared_share_1mhz": share(shared),
+        "group_share_1mhz": {group: share(sensitivity * spectrum) for group, spectrum in spectra.items()},
+        "swing_whole_share_1mhz": float(np.interp(1e6, frequency, sum(spectra.values()))
+                                        / np.interp(1e6, frequency, whole)),
+        "period_jitter_ps": float(1e12 * math.sqrt(period_var)),
+        "swing_v": swing,
+        "ring_power_w": float(ring_power),
+    }
 
 
 # quantizer offset, from a slow ramp of VINT through VREF
@@ -351,13 +768,13 @@ Vddd vddd 0 {{vdd}}
 Iref 0 iref 10u
 Xbias iref nb pb vdda 0 bias
 
-* VINT ramps 4 mV either side of VREF over 40 clock periods
-Vref vref_src 0 {{vdd/2}}
-Rref vref_src vref 1k
-Cref vref 0 1p
-Vint vint_src 0 PWL(0 {{vdd/2-4m}} 20n {{vdd/2-4m}} 420n {{vdd/2+4m}})
-Rint vint_src vint 1k
-Cint vint 0 2p
+* VINT ramps 4 mV either side of VREF over 40 clock periods. VREF comes from
+* the charge pump's divider and capacitor, as at the top level; the pump's
+* switches follow UP and BIT, with IFF's inputs idle.
+Vint vint 0 PWL(0 {{vdd/2-4m}} 20n {{vdd/2-4m}} 420n {{vdd/2+4m}})
+Xcp up upb bit bitb ifp ifn en nb pb vint vref vdda 0 chargepump
+Iifp 0 ifp 0
+Iifn 0 ifn 0
 
 * clock buffered by the divider, as in the converter
 Vclk clk_src 0 PULSE(0 {{vdd}} 2n 100p 100p 4.9n 10n)
@@ -368,8 +785,14 @@ Ven en_src 0 PULSE(0 {{vdd}} 5n 100p 100p 1u 2u)
 Ren en_src en 1k
 Xdiv ckv bit bitb clk en up upb clki vddd 0 divider
 Xq vint vref clki en bit bitb dout nb vdda vddd 0 quantizer
+
+* the top level's wire loads
 Cbit bit 0 22f
 Cbitb bitb 0 22f
+Cup up 0 15f
+Cupb upb 0 15f
+Cvref vref 0 10f
+Cclki clki 0 15f
 Cdout dout 0 10f
 
 .save v(clki) v(bit) v(vint) v(vref)
@@ -400,117 +823,20 @@ def quantizer_offset(run_dir, header, netlist, vdd):
     return float(np.interp(at, time, vint) - np.interp(at, time, vref))
 
 
-# the ring's own noise, from .noise of stage 1 with the ring broken at its input
-
-RING_POINTS = (-0.75, -0.06, 0.0, 0.06, 0.75)
-
-RING_POINT = """alter vforce dc = {point}
-op
-let ring_supply = -i(vdda) - i(vddv)
-let swing = v(xo.o1p) - v(xo.o1n)
-echo "ring: point {point} swing $&swing supply $&ring_supply"
-destroy all
-noise v(xo.o1p, xo.o1n) vdp dec 10 1k 1g 1
-setplot noise1
-wrdata ring_stage_{point}.dat onoise_spectrum
-destroy all
-"""
-
-RING_DECK = """model ring noise
-.include {header}
-.include {netlist}
-.include {fixture}
-
-* stage 1's input held at each bias point of the cycle, so the ring has a DC state
-Vforce xo.o3p xo.o3n dc 0
-* test current into VBP, for the swing's sensitivity
-Ib 0 xo.vbp dc 0 ac 0
-
-.control
-alter ven dc = {vdd}
-{trim}
-alter @vdp[acmag] = 0
-{points}
-* VBP: its noise with the replica loop closed, and the swing's sensitivity to it
-alter vforce dc = 0.75
-destroy all
-noise v(xo.vbp) vdp dec 10 1k 1g 1
-setplot noise1
-wrdata ring_vbp.dat onoise_spectrum
-destroy all
-alter @ib[acmag] = 1
-ac lin 1 1k 1k
-let swing_per_vbp = abs((v(xo.o1p) - v(xo.o1n)) / v(xo.vbp))
-print swing_per_vbp
-.endc
-
-.end
-"""
-
-
-def trim_alters(code, vdd):
-    bits = [(code >> bit) & 1 for bit in range(5)]
-    return "\n".join(f"alter vt{bit} dc = {vdd * value:.4g}" for bit, value in enumerate(bits))
-
-
-def ring_noise(run_dir, header, netlist, code, vdd, centre_hz, slope_v_per_s, temp_c):
-    """Frequency-noise PSD of the ring from .noise of stage 1 at five bias points
-    of its input, and of VBP, with the transient's slope at the crossing.
-
-    Each zero crossing of a stage output is moved by the node's noise voltage
-    over its slope, var(t) = v_n^2 / slope^2, with v_n^2 the node's whole
-    .noise integral at the bias points inside the transition. Six independent
-    crossings a period give var(T), and white frequency noise S_f = 2 f0^3 var(T).
-    The stage's own flicker is left out, because a symmetric differential stage
-    turns little of it into phase noise. VBP sets the swing, and f goes as
-    1/VSW, so VBP's noise reaches the frequency with its whole spectrum.
-    """
-    run_dir = Path(run_dir)
-    deck = RING_DECK.format(header=header, netlist=netlist, fixture=BENCHES / "input_path.spice",
-                            trim=trim_alters(code, vdd), vdd=vdd,
-                            points="\n".join(RING_POINT.format(point=f"{point:g}") for point in RING_POINTS))
-    log = run_ngspice(run_dir, "ring", deck)
-    rows = re.findall(rf"^ring: point {NUMBER} swing {NUMBER} supply {NUMBER}", log, re.MULTILINE)
-    if len(rows) != len(RING_POINTS):
-        raise MeasurementError(f"ring noise: {len(rows)} of {len(RING_POINTS)} bias points")
-    swing = abs(float(rows[-1][1]))
-    ring_power = vdd * float(rows[-1][2])
-
-    node_var = []
-    for point in RING_POINTS:
-        frequency, noise = read_columns(run_dir / f"ring_stage_{point:g}.dat", 1)
-        if len(frequency) < 20 or not np.all(np.isfinite(noise)) or np.any(noise <= 0):
-            raise MeasurementError(f"ring noise: bad spectrum at {point} V")
-        node_var.append(float(np.trapezoid(noise ** 2, frequency)))
-    middle = [index for index, point in enumerate(RING_POINTS) if abs(point) < 0.5]
-    crossing_var = np.mean([node_var[index] for index in middle]) / slope_v_per_s ** 2
-    period_var = 6 * crossing_var
-    stage_white = 2 * centre_hz ** 3 * period_var
-    stage_sf = np.full(len(frequency), stage_white)
-
-    vbp_frequency, vbp_noise = read_columns(run_dir / "ring_vbp.dat", 1)
-    sensitivity = centre_hz / swing * printed(log, "swing_per_vbp")
-    replica_sf = sensitivity ** 2 * np.interp(frequency, vbp_frequency, vbp_noise ** 2)
-
-    keep = frequency <= 50e6
-    total = (stage_sf + replica_sf)[keep]
-    l_1mhz = 10 * np.log10(np.interp(1e6, frequency[keep], total) / (2 * 1e6 ** 2))
-
-    # power-and-swing formula of a differential ring, for comparison only: eta = 1 and
-    # V_char = 0.1 V, with P the VCO's and the bias block's supply
-    boltzmann = 1.380649e-23
-    kelvin = temp_c + 273.15
-    characteristic = 0.1
-    formula = 8 / 3 * 3 * boltzmann * kelvin / ring_power * swing / characteristic * (centre_hz / 1e6) ** 2
+def density_parameters(curve, pumps, corner, vdd):
+    """The loop model's parameters for a DC density, from tuning() and
+    pump_table(): no noise spectra and no quantizer offset."""
     return {
-        "f_hz": frequency[keep].tolist(),
-        "sf_hz2_per_hz": total.tolist(),
-        "l_1mhz_dbc_hz": float(l_1mhz),
-        "cross_check_l_1mhz_dbc_hz": float(10 * np.log10(formula)),
-        "stage_share_1mhz": float(stage_white / np.interp(1e6, frequency[keep], total)),
-        "period_jitter_ps": float(1e12 * math.sqrt(period_var)),
-        "swing_v": swing,
-        "ring_power_w": float(ring_power),
+        "corner": corner, "clock_hz": CLOCK_HZ, "vdd_v": vdd,
+        "code": curve["code"],
+        "tuning": {"vin_v": list(curve["vin_v"]), "f_hz": list(curve["f_hz"])},
+        "vint_v": list(pumps["vint_v"]),
+        "pump_a": {key: list(values) for key, values in pumps["pump_a"].items()},
+        "iff_a_per_v": pumps["iff_a_per_v"],
+        "iff_offset_a": pumps["iff_offset_a"],
+        "c_int_f": pumps["c_int_f"],
+        "vref_v": pumps["vref_v"],
+        "t_mc_s": T_MC_S,
     }
 
 
@@ -518,20 +844,18 @@ def parameters(run_dir, header, netlist, corner, vdd, temp_c, code=None):
     """Every model parameter of this corner, from its own block runs."""
     run_dir = Path(run_dir)
     curve = tuning(run_dir, header, netlist, code)
-    pumps = pump_table(run_dir, header, netlist, vdd)
+    sections = [pump_section(vdd), PATH_SECTION, ring_section(curve["code"], vdd)]
+    log = run_ngspice(run_dir, "fixture", fixture_deck("pumps and noise", header, netlist, sections))
+    pumps = read_pumps(log)
+    path = read_path_noise(run_dir)
     offset = quantizer_offset(run_dir, header, netlist, vdd)
-    path = path_noise(run_dir, header, netlist)
     centre = float(np.interp(0.0, curve["vin_v"], curve["f_hz"]))
-    ring = ring_noise(run_dir, header, netlist, curve["code"], vdd, centre,
-                      curve["stage_slope_v_per_s"], temp_c)
+    ring = ring_noise(run_dir, netlist, log, vdd, centre, curve["stage_slope_v_per_s"], temp_c)
     return {
-        "corner": corner, "clock_hz": CLOCK_HZ, "vdd_v": vdd,
-        "code": curve["code"], "centre_hz": centre,
+        **density_parameters(curve, pumps, corner, vdd),
+        "centre_hz": centre,
         "search_hz": {str(key): value for key, value in sorted(curve["trials_hz"].items())},
-        "tuning": {"vin_v": curve["vin_v"], "f_hz": curve["f_hz"]},
-        **pumps,
         "quantizer_offset_v": offset,
-        "t_mc_s": 0.6e-9,
         "path_noise": path,
         "ring_noise": ring,
     }

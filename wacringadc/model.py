@@ -2,6 +2,7 @@
 
 import json
 import math
+import time
 from bisect import bisect_right
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -39,6 +40,10 @@ STARTUP_QUIET = 30
 STARTUP_PHASES = 8
 
 DENSITY_SETTLE = 200
+
+# the ring's frequency noise, split into the sources shared with the rest of
+# the converter (bias, VL, base-current diode, amplifier tail reference) and the others
+RING_SPLIT = ("shared_sf_hz2_per_hz", "rest_sf_hz2_per_hz")
 
 # pump table keys and their (UP, BIT) switch states
 STATES = {"up0_bit0": (0, 0), "up0_bit1": (0, 1), "up1_bit0": (1, 0), "up1_bit1": (1, 1)}
@@ -122,9 +127,39 @@ def check_params(raw):
             "f_hz": points,
             density_key: _list(raw, f"{block}.{density_key}", length=len(points), positive=True),
         }
+    # the ring's shared and other sources, kept apart when the bench split them
+    split = [key for key in RING_SPLIT if key in raw["ring_noise"]]
+    if split and len(split) != len(RING_SPLIT):
+        raise ParameterError(f"ring_noise: {', '.join(split)} without the rest of the split")
+    for key in split:
+        params["ring_noise"][key] = _list(raw, f"ring_noise.{key}",
+                                          length=len(params["ring_noise"]["f_hz"]), positive=True)
     for name in ("code", "centre_hz"):
         if name in raw:
             params[name] = _number(raw[name], name)
+    return params
+
+
+def check_density_params(raw):
+    """The parameters that a noise-free DC density needs, checked. The full
+    parameter file passes too, and its other keys are ignored."""
+    if not isinstance(raw, dict):
+        raise ParameterError("the parameters are not a JSON object")
+    params = {"corner": str(raw.get("corner", "?"))}
+    for name in ("clock_hz", "vdd_v", "c_int_f"):
+        params[name] = _scalar(raw, name, positive=True)
+    for name in ("iff_a_per_v", "iff_offset_a", "vref_v", "t_mc_s"):
+        params[name] = _scalar(raw, name)
+    if not 0 <= params["t_mc_s"] < 1 / params["clock_hz"]:
+        raise ParameterError(f"t_mc_s: {params['t_mc_s']} is not within one clock period")
+    vin = _list(raw, "tuning.vin_v", least=MIN_POINTS, rising=True)
+    params["tuning"] = {
+        "vin_v": vin,
+        "f_hz": _list(raw, "tuning.f_hz", length=len(vin), positive=True),
+    }
+    vint = _list(raw, "vint_v", least=2, rising=True)
+    params["vint_v"] = vint
+    params["pump_a"] = {key: _list(raw, f"pump_a.{key}", length=len(vint)) for key in STATES}
     return params
 
 
@@ -174,7 +209,8 @@ def _pump_table(params):
     return {switches: tuple(params["pump_a"][key]) for key, switches in STATES.items()}
 
 
-def full_setup(params):
+def density_setup(params):
+    """The loop without noise and without the quantizer's offset."""
     return Setup(
         T=1 / params["clock_hz"],
         tuning=tuning_fit(params),
@@ -184,13 +220,23 @@ def full_setup(params):
         iff_offset=params["iff_offset_a"],
         C=params["c_int_f"],
         vref=params["vref_v"],
-        quantizer_offset=params["quantizer_offset_v"],
+        quantizer_offset=0.0,
         vdd=params["vdd_v"],
         t_mc=params["t_mc_s"],
+    )
+
+
+def ring_spectrum(params, key="sf_hz2_per_hz"):
+    return (tuple(params["ring_noise"]["f_hz"]), tuple(params["ring_noise"][key]))
+
+
+def full_setup(params):
+    return replace(
+        density_setup(params),
+        quantizer_offset=params["quantizer_offset_v"],
         path_noise=(tuple(params["path_noise"]["f_hz"]),
                     tuple(params["path_noise"]["psd_v2_per_hz"])),
-        ring_noise=(tuple(params["ring_noise"]["f_hz"]),
-                    tuple(params["ring_noise"]["sf_hz2_per_hz"])),
+        ring_noise=ring_spectrum(params),
     )
 
 
@@ -333,75 +379,82 @@ def _segments(setup):
     return currents
 
 
-def divider(loop, x):
-    """The divider's edges in this period, as lags e behind the clock edge.
+def run_periods(loop, x, IFF):
+    """Steps the loop over every period and returns, per period, b, VINT at
+    its end, the divider's edge count and its first and last lag.
 
-    At each edge the modulus flop takes BIT, or the previous period's BIT
-    when the edge comes before BIT has settled (e not beyond t_mc).
+    Each period, in order:
+    - divider: its edges as lags e behind the clock edge. At each edge the
+      modulus flop takes BIT, or the previous period's BIT when the edge comes
+      before BIT has settled (e not beyond t_mc).
+    - phase detector: UP is the XOR of the CLK/2 and DIV/2 toggles. Until the
+      first divider edge both toggles are held, with UP low. That edge releases
+      them without toggling DIV/2, so the detector starts in its locking
+      polarity (UP high from the clock edge to the divider edge).
+    - pumps: CP1 (on UP), CP2 (on BIT) and IFF into VINT, clamped to the rails.
+    - quantizer: BIT from VINT against VREF plus the offset.
+
+    The steps are written out in one loop because this is the model's inner
+    loop, run some 4 million times a corner.
     """
-    cycles = x + 2.0
-    u = loop.u
-    lags = []
-    while u + cycles > 0.0:
-        TV = loop.T / cycles
-        e = -u * TV
-        m = loop.b if e > loop.t_mc else loop.b_before
-        lags.append(e)
-        u -= 2 + m
-    loop.u = u + cycles
-    return lags
+    T, C, t_mc, threshold, vdd = loop.T, loop.C, loop.t_mc, loop.threshold, loop.vdd
+    breaks, currents = loop.breaks, loop.currents
+    u, VINT, b, b_before = loop.u, loop.VINT, loop.b, loop.b_before
+    clk2, div2, released = loop.clk2, loop.div2, loop.released
+    count = len(x)
+    bits = [0] * count
+    levels = [0.0] * count
+    edges = [0] * count
+    first = [math.nan] * count
+    last = [math.nan] * count
+    for k, (x_k, IFF_k) in enumerate(zip(x, IFF)):
+        bits[k] = b
 
-
-def phase_detector(loop, lags):
-    """Time UP is high in this period: the XOR of the CLK/2 and DIV/2 toggles.
-
-    Until the first divider edge both toggles are held, with UP low. That
-    edge releases them without toggling DIV/2, so the detector starts in its
-    locking polarity (UP high from the clock edge to the divider edge).
-    """
-    if loop.released:
-        loop.clk2 ^= 1
-    level = loop.clk2 ^ loop.div2
-    high = 0.0
-    start = 0.0
-    for e in lags:
+        if released:
+            clk2 ^= 1
+        level = clk2 ^ div2
+        high = 0.0
+        start = 0.0
+        cycles = x_k + 2.0
+        TV = T / cycles
+        n = 0
+        while u + cycles > 0.0:
+            e = -u * TV
+            u -= 3 if (b if e > t_mc else b_before) else 2
+            if n == 0:
+                first[k] = e
+            n += 1
+            if level:
+                high += e - start
+            start = e
+            if released:
+                div2 ^= 1
+            else:
+                released = True
+            level = clk2 ^ div2
+        u += cycles
         if level:
-            high += e - start
-        start = e
-        if loop.released:
-            loop.div2 ^= 1
-        else:
-            loop.released = True
-        level = loop.clk2 ^ loop.div2
-    if level:
-        high += loop.T - start
-    return high
+            high += T - start
+        if n:
+            edges[k] = n
+            last[k] = start
 
+        by_up = currents[b]
+        segment = bisect_right(breaks, VINT)
+        slope, intercept = by_up[1][segment]
+        current_high = intercept + slope * VINT
+        slope, intercept = by_up[0][segment]
+        current_low = intercept + slope * VINT
+        VINT += (high * current_high + (T - high) * current_low + T * IFF_k) / C
+        VINT = min(max(VINT, 0.0), vdd)
+        levels[k] = VINT
 
-def pumps(loop, up_high, IFF):
-    """CP1 (on UP), CP2 (on BIT) and IFF into VINT over one period."""
-    VINT = loop.VINT
-    segment = bisect_right(loop.breaks, VINT)
-    by_up = loop.currents[loop.b]
-    slope, intercept = by_up[1][segment]
-    current_high = intercept + slope * VINT
-    slope, intercept = by_up[0][segment]
-    current_low = intercept + slope * VINT
-    charge = up_high * current_high + (loop.T - up_high) * current_low + loop.T * IFF
-    VINT += charge / loop.C
-    loop.VINT = min(max(VINT, 0.0), loop.vdd)
+        b_before = b
+        b = 1 if VINT > threshold else 0
 
-
-def quantizer(loop):
-    loop.b_before = loop.b
-    loop.b = 1 if loop.VINT > loop.threshold else 0
-
-
-def step(loop, x, IFF):
-    lags = divider(loop, x)
-    pumps(loop, phase_detector(loop, lags), IFF)
-    quantizer(loop)
-    return lags
+    loop.u, loop.VINT, loop.b, loop.b_before = u, VINT, b, b_before
+    loop.clk2, loop.div2, loop.released = clk2, div2, released
+    return bits, levels, edges, first, last
 
 
 # Runs
@@ -439,18 +492,16 @@ class Run:
         without an edge lost it into the next period, late.
         """
         stop = len(self.b) if stop is None else stop
-        low, high = math.inf, math.inf
-        for k in range(start, stop):
-            count = self.edges[k]
-            if count >= 1:
-                low = min(low, self.first[k] - self.t_mc)
-                high = min(high, self.T - self.first[k])
-            if count >= 2:
-                low = min(low, self.last[k] - self.T - self.t_mc)
-            if count == 0:
-                late = self.first[k + 1] if k + 1 < len(self.b) and self.edges[k + 1] else self.T
-                high = min(high, -late)
-        return low, high
+        count = self.edges[start:stop]
+        first = self.first[start:stop]
+        following = np.append(self.first, math.nan)[start + 1:stop + 1]
+        has_following = np.append(self.edges, 0)[start + 1:stop + 1] >= 1
+        late = np.where(has_following, following, self.T)
+        lows = np.concatenate([first[count >= 1] - self.t_mc,
+                               self.last[start:stop][count >= 2] - self.T - self.t_mc])
+        highs = np.concatenate([self.T - first[count >= 1], -late[count == 0]])
+        return (float(lows.min()) if lows.size else math.inf,
+                float(highs.min()) if highs.size else math.inf)
 
 
 def loop_inputs(setup, vin, seed):
@@ -475,20 +526,7 @@ def simulate(setup, vin, seed=SEED, loop=None):
     x, IFF = loop_inputs(setup, vin, seed)
     if loop is None:
         loop = locked(setup, float(x[0]))
-    count = len(x)
-    b = [0] * count
-    VINT = [0.0] * count
-    edges = [0] * count
-    first = [math.nan] * count
-    last = [math.nan] * count
-    for k, (x_k, IFF_k) in enumerate(zip(x.tolist(), IFF.tolist())):
-        b[k] = loop.b
-        lags = step(loop, x_k, IFF_k)
-        VINT[k] = loop.VINT
-        if lags:
-            edges[k] = len(lags)
-            first[k] = lags[0]
-            last[k] = lags[-1]
+    b, VINT, edges, first, last = run_periods(loop, x.tolist(), IFF.tolist())
     return Run(np.array(b, dtype=np.int8), np.array(VINT), np.array(edges),
                np.array(first), np.array(last), setup.T, setup.t_mc)
 
@@ -547,9 +585,16 @@ def source_setups(params):
     leak = {state: tuple(ideal.pumps[state][index] + setup.pumps[state][index] - at_vref[state]
                          for index in range(len(setup.vint)))
             for state in setup.pumps}
+    split = {}
+    if all(key in params["ring_noise"] for key in RING_SPLIT):
+        split = {
+            "ring_shared": replace(ideal, ring_noise=ring_spectrum(params, RING_SPLIT[0])),
+            "ring_rest": replace(ideal, ring_noise=ring_spectrum(params, RING_SPLIT[1])),
+        }
     return {
         "quantization": ideal,
         "ring_noise": replace(ideal, ring_noise=setup.ring_noise),
+        **split,
         "path_noise": replace(ideal, path_noise=setup.path_noise),
         "hd2": replace(ideal, tuning=(centre, c1, c2, 0.0)),
         "hd3": replace(ideal, tuning=(centre, c1, 0.0, c3)),
@@ -604,8 +649,10 @@ def startup_slips(setup, starts=None, seed=SEED):
 
 
 def density(params, vin, periods, seed=SEED):
-    """Mean of b over `periods` periods after 200 settling ones, at a DC input."""
-    setup = full_setup(params)
+    """Mean of b over `periods` periods after 200 settling ones, at a DC input,
+    on the loop without noise. Only the keys that a DC density needs are read,
+    so the full parameter file gives the same answer as density_parameters'."""
+    setup = density_setup(check_density_params(params))
     run = simulate(setup, np.full(DENSITY_SETTLE + periods, float(vin)), seed)
     return float(run.b[DENSITY_SETTLE:].mean())
 
@@ -617,6 +664,15 @@ def _print(name, value):
 
 
 def report(params, seed=SEED):
+    clock = time.process_time()
+    spent = {}
+
+    def lap(name):
+        nonlocal clock
+        now = time.process_time()
+        spent[name] = now - clock
+        clock = now
+
     setup = full_setup(params)
     c0, c1 = setup.tuning[:2]
     tuning = params["tuning"]
@@ -646,6 +702,7 @@ def report(params, seed=SEED):
     _print("sndr_peak_db", sweep[peak][0])
     _print("peak_amplitude_mv", peak)
     _print("sndr_100mv_db", sweep[100][0])
+    lap("SNDR sweep")
 
     lags = lag_run(setup, seed)
     print(f"# 1 MHz at {1e3 * TEST_LEVEL:g} mV: lag span {lags['lag_span_ns']:.3f} ns, "
@@ -653,12 +710,14 @@ def report(params, seed=SEED):
           f"to {lags['vint_high_v']:.3f} V")
     for name in ("lag_low_margin_ns", "lag_high_margin_ns", "cycle_slips"):
         _print(name, lags[name])
+    lap("lag run")
 
     for source, variant in source_setups(params).items():
         value, slips = sndr_run(variant, TEST_LEVEL, seed)
         if slips:
             print(f"# {source} alone: {slips} slips")
         _print(f"sndr_only_{source}_db", value)
+    lap("source terms")
 
     window = window_budget(params, seed)
     for name, value in window.items():
@@ -666,6 +725,7 @@ def report(params, seed=SEED):
     used = window["window_dynamic_ns"] + sum(
         abs(window[f"window_{name}_ns"]) for name in ("trim", "dc_current", "cp1_ratio"))
     print(f"# window: {used:.3f} ns used of {1e9 * (setup.T - setup.t_mc):.3f} ns")
+    lap("window budget")
 
     clamped, clamped_latest = startup_slips(setup, (setup.vref,), seed)
     print(f"# start-up from VREF: {clamped} slips after cycle {STARTUP_QUIET}, "
@@ -674,6 +734,8 @@ def report(params, seed=SEED):
     print(f"# start-up from both rails: last slip in period {latest} over "
           f"{2 * 2 * STARTUP_PHASES} starts of {STARTUP_PERIODS} periods")
     _print("startup_slips_after_30", total)
+    lap("start-up grid")
+    print("# CPU s of the model: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in spent.items()))
 
 
 def main(argv=None):
