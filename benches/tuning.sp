@@ -8,11 +8,20 @@ vco tuning curve through the V-to-I at the code found at zero input
 
 * nine DC inputs, frequency over 16 periods after the start-up
 .control
+let level = 0
+let lowest = 0
+let stop = 0
 echo "vin_v f_hz" > tuning.txt
 foreach value -0.1 -0.075 -0.05 -0.025 0 0.025 0.05 0.075 0.1
-  alterparam vin = $value
-  reset
-  tran 50p 120n
+  let level = 1.0 + $value / 2
+  alter vinp dc = $&level
+  let level = 1.0 - $value / 2
+  alter vinn dc = $&level
+
+  * the stop allows for a slope of up to 400 MHz/V at every corner
+  let lowest = bestf - 400e6 * abs($value)
+  let stop = 30e-9 + 17.3 / lowest
+  tran 50p $&stop
   let above = v(ckv) - v(half)
   meas tran tuning_period trig above val=0 rise=1 td=30n targ above val=0 rise=17 td=30n
   let frequency = 16 / tuning_period

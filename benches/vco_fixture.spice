@@ -22,13 +22,13 @@ Rinn inn_source vinn 1k
 Vint vint 0 0.95
 Xv2i vinp vinn iv vint vint nb vdda 0 v2i
 
-* enable at 1 ns, so a trial after reset starts from the kick
+* enable at 1 ns, so every transient starts from the kick
 * An .ic on a ring node starts it too, but the first cycles then pull IV by
 * 40 mV and the frequency takes 200 ns to settle.
 Ven ensource 0 dc 0 pulse(0 {vdd} 1n 100p 100p 1 2)
 Ren ensource en 50
 
-* trim code, TRIM0 the least significant bit
+* trim code, TRIM0 the least significant bit; searches alter these sources
 Vtrim0 trim0 0 {vdd*(code - 2*floor(code/2))}
 Vtrim1 trim1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vtrim2 trim2 0 {vdd*(floor(code/4) - 2*floor(code/8))}

@@ -81,3 +81,95 @@ def test_environment(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_DIR")
     with pytest.raises(MeasurementError):
         blocks.environment()
+
+
+# trim search log: the steps of a search at tt on the extracted VCO
+SEARCH_LOG = """search: code 16 f 2.20121E+08
+search: code 24 f 2.79039E+08
+search: code 20 f 2.50034E+08
+search: code 18 f 2.34499E+08
+search: code 19 f 2.42503E+08
+search: code 19 f 2.42503E+08
+search: code 20 f 2.50034E+08
+search: chosen code 20 f 2.50034E+08
+"""
+
+
+def write_search(tmp_path, code=20, centre="2.50034E+08"):
+    (tmp_path / "search.txt").write_text(f"code = {code}\ncentre_hz = {centre}\n")
+
+
+def test_search_log_gives_the_code_and_trials(tmp_path):
+    write_search(tmp_path)
+    code, trials = blocks.read_search_log(SEARCH_LOG, tmp_path)
+    assert code == 20
+    assert trials == {16: 2.20121e8, 24: 2.79039e8, 20: 2.50034e8, 18: 2.34499e8, 19: 2.42503e8}
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "\n".join(SEARCH_LOG.splitlines()[:4]) + "\n",
+    "\n".join(SEARCH_LOG.splitlines()[:7]) + "\n",
+    SEARCH_LOG.replace("code 18 f 2.34499E+08", "code 18 f nan"),
+    SEARCH_LOG.replace("chosen code 20", "chosen code 21"),
+    SEARCH_LOG + "search: chosen code 19 f 2.42503E+08\n",
+], ids=["empty", "truncated", "no_choice", "not_a_number", "untried_code", "two_choices"])
+def test_missing_or_truncated_search_log_fails(tmp_path, log):
+    write_search(tmp_path)
+    with pytest.raises(MeasurementError):
+        blocks.read_search_log(log, tmp_path)
+
+
+@pytest.mark.parametrize("written", [None, (19, "2.42503E+08"), (20, "2.6E+08")],
+                         ids=["missing", "other_code", "other_centre"])
+def test_search_file_must_match_the_log(tmp_path, written):
+    if written:
+        write_search(tmp_path, *written)
+    with pytest.raises(MeasurementError):
+        blocks.read_search_log(SEARCH_LOG, tmp_path)
+
+
+def test_code_alters_set_each_bit():
+    lines = blocks.code_alters("$trial").splitlines()
+    assert lines[0].strip() == "let level = supply * (floor($trial / 1) - 2 * floor($trial / 2))"
+    assert lines[-2].strip() == "let level = supply * (floor($trial / 16) - 2 * floor($trial / 32))"
+    assert [line.split()[1] for line in lines[1::2]] == [f"vtrim{bit}" for bit in range(5)]
+
+
+def test_device_totals_take_each_devices_total_once():
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum",
+             "onoise.m.xo.x13.msky130_fd_pr__nfet_01v8", "onoise.m.xo.x13.msky130_fd_pr__nfet_01v8.id",
+             "onoise.m.xo.x13.msky130_fd_pr__nfet_01v8.1overf",
+             "onoise_r.xo.x0.rbody", "onoise_r.xo.x0.rbody_thermal", "onoise_r.xo.x0.rhead",
+             "onoise_r.xo.x0.rhead_1overf", "onoise_rip", "onoise_rip_thermal"]
+    assert blocks.device_totals(names) == {
+        "onoise.m.xo.x13.msky130_fd_pr__nfet_01v8": ["xo", "x13", "msky130_fd_pr__nfet_01v8"],
+        "onoise_r.xo.x0.rbody": ["xo", "x0", "rbody"],
+        "onoise_r.xo.x0.rhead": ["xo", "x0", "rhead"],
+        "onoise_rip": ["rip"],
+    }
+
+
+def write_raw(path, names, rows, points=None):
+    header = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points or len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode()
+                     + np.array(rows, dtype="<f8").tobytes())
+
+
+def test_read_raw(tmp_path):
+    path = tmp_path / "noise.raw"
+    write_raw(path, ["frequency", "onoise_spectrum"], [[1e3, 2e-9], [1e4, 1e-9]])
+    names, columns = blocks.read_raw(path)
+    assert names == ["frequency", "onoise_spectrum"]
+    assert columns[1, 0] == 1e4 and columns[0, 1] == 2e-9
+
+
+def test_truncated_or_missing_raw_fails(tmp_path):
+    path = tmp_path / "noise.raw"
+    write_raw(path, ["frequency", "onoise_spectrum"], [[1e3, 2e-9]], points=2)
+    with pytest.raises(MeasurementError):
+        blocks.read_raw(path)
+    with pytest.raises(MeasurementError):
+        blocks.read_raw(tmp_path / "none.raw")

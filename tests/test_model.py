@@ -98,6 +98,18 @@ def test_density_parameters_give_the_full_files_density(params):
     assert model.density(raw, 0.05, 20000) == found
 
 
+@pytest.mark.parametrize("vin, expected", [(0.04, 0.6), (-0.06, 0.35)])
+def test_density_of_a_straight_tuning_curve(vin, expected):
+    # 250 MHz + 250 MHz/V: 260 MHz at 40 mV is 2.6 clock periods, a density of 0.6
+    raw = json.loads(CASE.read_text())
+    curve, pumps = density_inputs(raw)
+    curve = dict(curve, f_hz=[250e6 + KV * vin for vin in curve["vin_v"]])
+    values = blocks.density_parameters(curve, pumps, "tt", 1.8)
+    assert values["tuning"] == {"vin_v": curve["vin_v"], "f_hz": curve["f_hz"]}
+    assert values["code"] == raw["code"] and values["c_int_f"] == raw["c_int_f"]
+    assert model.density(values, vin, 20000) == pytest.approx(expected, abs=0.001)
+
+
 @pytest.mark.parametrize("key", ["c_int_f", "vref_v", "pump_a", "tuning"])
 def test_density_without_a_key_fails(key):
     values = blocks.density_parameters(*density_inputs(json.loads(CASE.read_text())), "tt", 1.8)

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .measure import read_search
 from .waveform import MeasurementError, edges
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -62,6 +63,7 @@ def run_ngspice(run_dir, name, deck):
     log = result.stdout + result.stderr
     (run_dir / f"{name}.log").write_text(log)
     RUN_SECONDS[name] = children_seconds() - before
+    print(f"# {name}: {RUN_SECONDS[name]:.1f} CPU s", flush=True)
     if result.returncode != 0:
         raise MeasurementError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
     for line in log.splitlines():
@@ -92,34 +94,26 @@ def read_columns(path, count):
     return [data[:, 0]] + [data[:, 2 * index + 1] for index in range(count)]
 
 
-# VCO tuning curve at the code the decks' own search finds
+# trim search and tuning curve on the VCO fixture
 
-# The trim search of benches/trim_search.spice, trial for trial, with two changes
-# that leave its codes and frequencies as they are: sources are changed with
-# alter, because alterparam needs a reset that parses the whole netlist and the
-# kit's models again (about 12 s each), and a trial the successive approximation
-# has already run is not run again for the neighbours. Each trial stops once it
-# has the third rise after 16 ns, at the lowest frequency a code can have.
-SEARCH_TARGET_HZ = 250e6
-SEARCH_SETTLE = 16e-9
-SEARCH_FLOOR_HZ = (100e6, 6.5e6)
+SEARCH_DECK = """trim search on the VCO alone
+.include {header}
+.include {netlist}
+.include {fixture}
 
-# one run from enable for each input, because the replica loop takes tens of ns
-# to follow a step of IV; an even count of periods, because CKV's period
-# alternates by about 0.1 ns with the divider's modulus
+.save v(ckv) v(half)
+
+.include {search}
+
+.end
+"""
+
+# One run from enable for each input, because the replica loop takes tens of
+# ns to follow a step of IV. The count of periods is even, because CKV's period
+# alternates by about 0.1 ns with the divider's modulus.
 TUNING_LEVELS = (-0.1, -0.0667, -0.0333, 0.0, 0.0333, 0.0667, 0.1)
 TUNING_SETTLE = 30e-9
-TUNING_PERIODS = 12
-TUNING_FLOOR_KV = 150e6
-
-SEARCH_TRIAL = """{indent}{alters}
-{indent}let stop = {settle} + 3.3 / ({floor_hz} + {floor_slope} * trial)
-{indent}tran 50p $&stop
-{indent}let above = v(ckv) - v(half)
-{indent}meas tran vco_period trig above val=0 rise=1 td={settle} targ above val=0 rise=3 td={settle}
-{indent}let trialf = 2 / vco_period
-{indent}echo "search: code $&trial f $&trialf"
-{indent}destroy all"""
+TUNING_PERIODS = 6
 
 TUNING_DECK = """model tuning curve
 .include {header}
@@ -128,23 +122,25 @@ TUNING_DECK = """model tuning curve
 
 .save v(ckv) v(half) v(xdut.o1p) v(xdut.o1n)
 
+.include {search}
+
 .control
 * Vectors made while an analysis's plot is current vanish with it, so those
 * that outlive a run are made here first.
-let trialf = 0
 let level = 0
+let lowest = 0
 let stop = 0
-let expected = 0
-{search}
 
-* tuning at the chosen code, each input from enable
+* each input from enable, at the chosen code
 foreach value {levels}
   let level = 1.0 + $value / 2
   alter vinp dc = $&level
   let level = 1.0 - $value / 2
   alter vinn dc = $&level
-  let expected = bestf + {floor_kv} * $value
-  let stop = {settle} + {stop_periods} / expected
+
+  * the stop allows for a slope of up to 400 MHz/V at every corner
+  let lowest = bestf - 400e6 * abs($value)
+  let stop = {settle} + {stop_periods} / lowest
   tran 50p $&stop
   let above = v(ckv) - v(half)
   meas tran tuning_period trig above val=0 rise=1 td={settle} targ above val=0 rise={last} td={settle}
@@ -161,128 +157,52 @@ end
 .end
 """
 
-SEARCH_CONTROL = """let target = {target}
-let trimcode = 0
-let trimbit = 16
-let acceptf = 0
-let lastcode = -1
-let lastf = 0
-let best = 0
-let bestf = 0
 
-* successive approximation from code 16
-dowhile trimbit >= 1
-  let trial = trimcode + trimbit
-{trial}
-  let lastcode = trial
-  let lastf = trialf
-  if trialf <= target
-    let trimcode = trial
-    let acceptf = trialf
-  end
-  let trimbit = trimbit / 2
-end
-
-* neighbours, the nearer to the target kept
-let last = trimcode + 1
-if last > 31
-  let last = 31
-end
-let trial = trimcode
-dowhile trial <= last
-  if trial = lastcode
-    let trialf = lastf
-  else
-    if trial = trimcode
-      if trimcode > 0
-        let trialf = acceptf
-      else
-{neighbour}
-      end
-    else
-{neighbour}
-    end
-  end
-  if bestf = 0
-    let best = trial
-    let bestf = trialf
-  else
-    if abs(trialf - target) < abs(bestf - target)
-      let best = trial
-      let bestf = trialf
-    end
-  end
-  let trial = trial + 1
-end
-echo "search: chosen code $&best f $&bestf"
-{chosen}"""
-
-
-def code_alters(code_expression, vdd, indent=""):
-    """alter lines that set the trim sources to a code held in a vector."""
-    lines = []
-    for bit in range(5):
-        weight = 2 ** bit
-        lines.append(f"{indent}let level = {vdd:g} * (floor({code_expression} / {weight}) "
-                     f"- 2 * floor({code_expression} / {2 * weight}))")
-        lines.append(f"{indent}alter vtrim{bit} dc = $&level")
-    return "\n".join(lines).lstrip()
-
-
-def search_control(code, vdd):
-    """The trim search, or a fixed code, as control lines that leave bestf set."""
-    if code is not None:
-        return (f"let best = {int(code)}\nlet trial = best\n"
-                f"{search_trial(vdd, '')}\nlet bestf = trialf\n"
-                'echo "search: chosen code $&best f $&bestf"')
-    return SEARCH_CONTROL.format(target=SEARCH_TARGET_HZ, trial=search_trial(vdd, "  "),
-                                 neighbour=search_trial(vdd, "        "),
-                                 chosen=code_alters("best", vdd))
-
-
-def search_trial(vdd, indent):
-    return SEARCH_TRIAL.format(indent=indent, alters=code_alters("trial", vdd, indent),
-                               settle=SEARCH_SETTLE, floor_hz=SEARCH_FLOOR_HZ[0],
-                               floor_slope=SEARCH_FLOOR_HZ[1])
-
-
-def read_search_log(log, run_dir, code):
-    trials = re.findall(rf"^search: code {NUMBER} f {NUMBER}", log, re.MULTILINE)
-    found = {round(float(trial)): float(value) for trial, value in trials}
-    chosen = re.findall(rf"^search: chosen code {NUMBER} f {NUMBER}", log, re.MULTILINE)
-    if len(chosen) != 1:
-        raise MeasurementError("the search chose no code")
-    best = round(float(chosen[0][0]))
-    if code is None and len(found) < 5:
-        raise MeasurementError(f"incomplete trim search, {len(found)} trials")
+def read_search_log(log, run_dir):
+    """Chosen code and the frequency of every code tried, from a search's log,
+    checked against the search.txt that the search wrote beside it."""
+    trials = re.findall(r"^search: code (\S+) f (\S+)", log, re.MULTILINE)
+    chosen = re.findall(r"^search: chosen code (\S+) f (\S+)", log, re.MULTILINE)
+    # five approximation steps and at least one neighbour
+    if len(trials) < 6 or len(chosen) != 1:
+        raise MeasurementError(f"incomplete trim search, {len(trials)} steps and {len(chosen)} choices")
+    found = {}
+    try:
+        for code, value in trials:
+            frequency = float(value)
+            if not math.isfinite(frequency) or frequency <= 0:
+                raise MeasurementError(f"the search read {value} Hz at code {code}")
+            found[round(float(code))] = frequency
+        best = round(float(chosen[0][0]))
+    except ValueError:
+        raise MeasurementError("the search log holds an unparsed step") from None
     if best not in found:
         raise MeasurementError(f"the search chose code {best}, which it did not try")
-    Path(run_dir, "search.txt").write_text(f"code = {best}\ncentre_hz = {found[best]:.6g}\n")
+
+    written = read_search(Path(run_dir) / "search.txt")
+    if round(written["code"]) != best or not math.isclose(written["centre_hz"], found[best], rel_tol=1e-4):
+        raise MeasurementError("search.txt does not hold the code that the log chose")
     return best, found
 
 
-def header_vdd(header):
-    """The supply that a corner's header sets as .param vdd."""
-    path = Path(header)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no header")
-    found = re.findall(rf"^\.param\s+vdd\s*=\s*{NUMBER}", path.read_text(), re.MULTILINE | re.IGNORECASE)
-    if not found:
-        raise MeasurementError(f"{path.name} sets no vdd")
-    return float(found[-1])
+def search(run_dir, header, netlist):
+    """The trim search at zero input on the VCO fixture alone: the chosen code
+    and the frequency of every code tried. The search leaves search.txt."""
+    deck = SEARCH_DECK.format(header=header, netlist=netlist, fixture=BENCHES / "vco_fixture.spice",
+                              search=BENCHES / "trim_search.spice")
+    return read_search_log(run_ngspice(run_dir, "search", deck), run_dir)
 
 
-def tuning(run_dir, header, netlist, code=None):
-    """Frequency at each DC input at the searched or given code, and the
-    slope of stage 1's output where it crosses zero at zero input."""
-    vdd = header_vdd(header)
+def tuning(run_dir, header, netlist):
+    """Frequency at each DC input at the searched code, and the slope of stage
+    1's output where it crosses zero at zero input."""
     deck = TUNING_DECK.format(header=header, netlist=netlist, fixture=BENCHES / "vco_fixture.spice",
-                              search=search_control(code, vdd), settle=TUNING_SETTLE,
+                              search=BENCHES / "trim_search.spice", settle=TUNING_SETTLE,
                               periods=TUNING_PERIODS, last=TUNING_PERIODS + 1,
-                              stop_periods=TUNING_PERIODS + 1.5, floor_kv=TUNING_FLOOR_KV,
+                              stop_periods=TUNING_PERIODS + 1.3,
                               levels=" ".join(f"{level:g}" for level in TUNING_LEVELS))
     log = run_ngspice(run_dir, "tuning", deck)
-    chosen, trials = read_search_log(log, run_dir, code)
+    chosen, trials = read_search_log(log, run_dir)
 
     rows = re.findall(rf"^tuning: vin {NUMBER} f {NUMBER}", log, re.MULTILINE)
     if len(rows) != len(TUNING_LEVELS):
@@ -319,9 +239,10 @@ SWEEP_DECK = """model code sweep
 .save v(ckv) v(half)
 
 .control
+let supply = @vdda[dc]
+let level = 0
 foreach trial {codes}
-  alterparam code = $trial
-  reset
+{alters}
   tran 50p 48n
   let above = v(ckv) - v(half)
   meas tran sweep_period trig above val=0 rise=1 td=16n targ above val=0 rise=4 td=16n
@@ -335,11 +256,21 @@ end
 """
 
 
+def code_alters(code):
+    """Control lines that set the trim sources to a code, TRIM0 the least
+    significant bit, from the supply held in the vector `supply`."""
+    lines = []
+    for bit in range(5):
+        lines.append(f"  let level = supply * (floor({code} / {2 ** bit}) - 2 * floor({code} / {2 ** (bit + 1)}))")
+        lines.append(f"  alter vtrim{bit} dc = $&level")
+    return "\n".join(lines)
+
+
 def code_sweep(run_dir, header, netlist, codes=range(32)):
     """VCO frequency at zero input for each trim code."""
     codes = list(codes)
     deck = SWEEP_DECK.format(header=header, netlist=netlist, fixture=BENCHES / "vco_fixture.spice",
-                             codes=" ".join(str(code) for code in codes))
+                             codes=" ".join(str(code) for code in codes), alters=code_alters("$trial"))
     log = run_ngspice(run_dir, "sweep", deck)
     found = {round(float(code)): float(value)
              for code, value in re.findall(rf"^sweep: code {NUMBER} f {NUMBER}", log, re.MULTILINE)}
@@ -553,7 +484,10 @@ def read_raw(path):
     if not (flags and count and points) or "complex" in flags.group(1):
         raise MeasurementError(f"{path.name}: unreadable header")
     count, points = int(count.group(1)), int(points.group(1))
-    listing = header[header.index("Variables:") + len("Variables:"):].split("\n")
+    start = header.find("\nVariables:\n")
+    if start < 0:
+        raise MeasurementError(f"{path.name}: no list of variables")
+    listing = header[start + len("\nVariables:\n"):].split("\n")
     names = [line.split()[1] for line in listing if len(line.split()) >= 3]
     values = np.frombuffer(data[marker + len("Binary:\n"):], dtype="<f8")
     if len(names) != count or values.size != count * points:
@@ -636,20 +570,21 @@ def swing_groups(devices):
 def device_totals(names):
     """Columns of the per-device totals in a noise plot, by instance path.
 
-    ngspice writes each device's total as onoise_<kind>.<path> and its parts
-    under the same name with a suffix (_id, _1overf, _thermal and so on).
+    ngspice writes a device's total under onoise.<kind>.<path> (MOS) or
+    onoise_<kind>.<path> (resistors inside subcircuits), and its parts under the
+    same name with a suffix after a dot or an underscore (.id, _thermal and so
+    on). A top-level device's total is onoise_<name>.
     """
-    noise = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    noise = [name for name in names if name.startswith("onoise") and name != "onoise_spectrum"]
     known = set(noise)
     totals = {}
     for name in noise:
-        stem, _, _ = name.rpartition("_")
-        if stem in known:
+        if any(name.rpartition(mark)[0] in known for mark in (".", "_")):
             continue
-        _, _, path = name[len("onoise_"):].partition(".")
-        if not path:
+        kind, dot, path = name[len("onoise") + 1:].partition(".")
+        if not kind:
             raise MeasurementError(f"unexpected noise vector {name}")
-        totals[name] = path.lower().split(".")
+        totals[name] = (path if dot else kind).lower().split(".")
     return totals
 
 
@@ -768,10 +703,10 @@ Vddd vddd 0 {{vdd}}
 Iref 0 iref 10u
 Xbias iref nb pb vdda 0 bias
 
-* VINT ramps 4 mV either side of VREF over 40 clock periods. VREF comes from
+* VINT ramps 4 mV either side of VREF over 20 clock periods. VREF comes from
 * the charge pump's divider and capacitor, as at the top level; the pump's
 * switches follow UP and BIT, with IFF's inputs idle.
-Vint vint 0 PWL(0 {{vdd/2-4m}} 20n {{vdd/2-4m}} 420n {{vdd/2+4m}})
+Vint vint 0 PWL(0 {{vdd/2-4m}} 20n {{vdd/2-4m}} 220n {{vdd/2+4m}})
 Xcp up upb bit bitb ifp ifn en nb pb vint vref vdda 0 chargepump
 Iifp 0 ifp 0
 Iifn 0 ifn 0
@@ -798,7 +733,7 @@ Cdout dout 0 10f
 .save v(clki) v(bit) v(vint) v(vref)
 
 .control
-tran 50p 430n
+tran 50p 230n
 wrdata quantizer.dat v(clki) v(bit) v(vint) v(vref)
 .endc
 
@@ -813,7 +748,7 @@ def quantizer_offset(run_dir, header, netlist, vdd):
     time, clock, bit, vint, vref = read_columns(Path(run_dir) / "quantizer.dat", 4)
     clock_edges = edges(time, clock, vdd / 2, rising=True)
     clock_edges = clock_edges[clock_edges > 25e-9]
-    if len(clock_edges) < 30:
+    if len(clock_edges) < 15:
         raise MeasurementError("quantizer: too few clock edges")
     decisions = np.interp(clock_edges + 5e-9, time, bit) > vdd / 2
     if decisions[0] or not decisions[-1]:
@@ -840,10 +775,10 @@ def density_parameters(curve, pumps, corner, vdd):
     }
 
 
-def parameters(run_dir, header, netlist, corner, vdd, temp_c, code=None):
+def parameters(run_dir, header, netlist, corner, vdd, temp_c):
     """Every model parameter of this corner, from its own block runs."""
     run_dir = Path(run_dir)
-    curve = tuning(run_dir, header, netlist, code)
+    curve = tuning(run_dir, header, netlist)
     sections = [pump_section(vdd), PATH_SECTION, ring_section(curve["code"], vdd)]
     log = run_ngspice(run_dir, "fixture", fixture_deck("pumps and noise", header, netlist, sections))
     pumps = read_pumps(log)
