@@ -173,3 +173,24 @@ def test_truncated_or_missing_raw_fails(tmp_path):
         blocks.read_raw(path)
     with pytest.raises(MeasurementError):
         blocks.read_raw(tmp_path / "none.raw")
+
+
+def ramp_case(threshold):
+    time = np.linspace(0, 150e-9, 3001)
+    difference = np.interp(time, [0, 20e-9, 140e-9], [-4e-3, -4e-3, 4e-3])
+    clock_edges = np.arange(32e-9, 150e-9, 10e-9)
+    decisions = np.interp(clock_edges, time, difference) > threshold
+    return clock_edges, decisions, time, difference
+
+
+@pytest.mark.parametrize("threshold", [0.3e-3, -1.2e-3])
+def test_ramp_threshold_within_half_a_step(threshold):
+    # 8 mV over 12 periods: steps of 0.67 mV
+    found = blocks.ramp_threshold(*ramp_case(threshold))
+    assert abs(found - threshold) <= 0.34e-3
+
+
+@pytest.mark.parametrize("threshold", [5e-3, -5e-3])
+def test_ramp_that_misses_the_threshold_fails(threshold):
+    with pytest.raises(MeasurementError):
+        blocks.ramp_threshold(*ramp_case(threshold))

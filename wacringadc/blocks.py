@@ -110,7 +110,10 @@ SEARCH_DECK = """trim search on the VCO alone
 
 # One run from enable for each input, because the replica loop takes tens of
 # ns to follow a step of IV. The count of periods is even, because CKV's period
-# alternates by about 0.1 ns with the divider's modulus.
+# alternates by about 0.1 ns with the divider's modulus. Note that at 30 ns the
+# frequency still moves by up to 0.2 MHz and settles only by about 110 ns
+# (extracted VCO, tt), which limits how well the fit shows HD2 and HD3 below
+# about -55 dBc; each 10 ns more of settling costs about 30 CPU s here.
 TUNING_LEVELS = (-0.1, -0.0667, -0.0333, 0.0, 0.0333, 0.0667, 0.1)
 TUNING_SETTLE = 30e-9
 TUNING_PERIODS = 6
@@ -703,10 +706,10 @@ Vddd vddd 0 {{vdd}}
 Iref 0 iref 10u
 Xbias iref nb pb vdda 0 bias
 
-* VINT ramps 4 mV either side of VREF over 20 clock periods. VREF comes from
+* VINT ramps 4 mV either side of VREF over 12 clock periods. VREF comes from
 * the charge pump's divider and capacitor, as at the top level; the pump's
 * switches follow UP and BIT, with IFF's inputs idle.
-Vint vint 0 PWL(0 {{vdd/2-4m}} 20n {{vdd/2-4m}} 220n {{vdd/2+4m}})
+Vint vint 0 PWL(0 {{vdd/2-4m}} 20n {{vdd/2-4m}} 140n {{vdd/2+4m}})
 Xcp up upb bit bitb ifp ifn en nb pb vint vref vdda 0 chargepump
 Iifp 0 ifp 0
 Iifn 0 ifn 0
@@ -733,7 +736,7 @@ Cdout dout 0 10f
 .save v(clki) v(bit) v(vint) v(vref)
 
 .control
-tran 50p 230n
+tran 50p 150n
 wrdata quantizer.dat v(clki) v(bit) v(vint) v(vref)
 .endc
 
@@ -742,20 +745,25 @@ wrdata quantizer.dat v(clki) v(bit) v(vint) v(vref)
 
 
 def quantizer_offset(run_dir, header, netlist, vdd):
-    """VINT - VREF at the first clock edge after which every decision is high."""
+    """VINT - VREF where the quantizer's decisions turn high on the ramp."""
     deck = QUANTIZER_DECK.format(header=header, netlist=netlist)
     run_ngspice(run_dir, "quantizer", deck)
     time, clock, bit, vint, vref = read_columns(Path(run_dir) / "quantizer.dat", 4)
     clock_edges = edges(time, clock, vdd / 2, rising=True)
     clock_edges = clock_edges[clock_edges > 25e-9]
-    if len(clock_edges) < 15:
+    if len(clock_edges) < 10:
         raise MeasurementError("quantizer: too few clock edges")
     decisions = np.interp(clock_edges + 5e-9, time, bit) > vdd / 2
-    if decisions[0] or not decisions[-1]:
+    return ramp_threshold(clock_edges, decisions, time, vint - vref)
+
+
+def ramp_threshold(clock_edges, decisions, time, difference):
+    """The input halfway between the last edge that decided low and the first
+    after which every decision is high."""
+    if len(decisions) < 2 or decisions[0] or not decisions[-1]:
         raise MeasurementError("quantizer: the ramp does not cross the threshold")
-    first_high = len(decisions) - np.argmin(decisions[::-1])
-    at = clock_edges[first_high]
-    return float(np.interp(at, time, vint) - np.interp(at, time, vref))
+    first_high = len(decisions) - int(np.argmin(decisions[::-1]))
+    return float(np.interp(clock_edges[first_high - 1:first_high + 1], time, difference).mean())
 
 
 def density_parameters(curve, pumps, corner, vdd):
