@@ -14,20 +14,6 @@ from wacringadc.waveform import MeasurementError  # noqa: E402
 BENCHES = ROOT / "benches"
 MODEL_PERIODS = 20000
 
-# The decks' search on the VCO fixture: its operating point costs a fraction of
-# the converter's, and each of the seven trials recomputes one.
-SEARCH_DECK = """converter trim search on the VCO alone
-.include {header}
-.include {netlist}
-.include {fixture}
-
-.save v(ckv) v(half)
-
-.include {search}
-
-.end
-"""
-
 DECKS = {"dc": "adc_dc.sp", "sine": "adc_sine.sp", "drift": "adc_sine.sp", "gain": "adc_gain.sp"}
 
 # warm-up after calibration
@@ -45,15 +31,6 @@ def parameter(name, default=None):
         return float(os.environ[key])
     except ValueError:
         raise MeasurementError(f"{key}: '{os.environ[key]}' is not a number") from None
-
-
-def search(run_dir, header, netlist):
-    """Code and centre from the decks' own search at zero input."""
-    deck = SEARCH_DECK.format(header=header, netlist=netlist, fixture=BENCHES / "vco_fixture.spice",
-                              search=BENCHES / "trim_search.spice")
-    log = blocks.run_ngspice(run_dir, "search", deck)
-    code, _ = blocks.read_search_log(log, run_dir, None)
-    return code
 
 
 def converter_deck(mode, header, netlist, code, params, temp=None):
@@ -82,7 +59,7 @@ def main(argv=None):
             curve = blocks.tuning(run_dir, header, netlist)
             code = curve["code"]
         else:
-            code = search(run_dir, header, netlist)
+            code, _ = blocks.search(run_dir, header, netlist)
         centre = measure.read_search(run_dir / "search.txt")["centre_hz"]
         print(f"code = {code}")
         print(f"centre_mhz = {centre / 1e6:.6g}")
