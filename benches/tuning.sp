@@ -28,7 +28,7 @@ foreach value -0.1 -0.075 -0.05 -0.025 0 0.025 0.05 0.075 0.1
   echo "$value $&frequency" >> tuning.txt
   destroy all
 end
-rusage totcputime
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 
 .end
