@@ -108,15 +108,18 @@ SEARCH_DECK = """trim search on the VCO alone
 .end
 """
 
-# One run from enable for each input, because the replica loop takes tens of
-# ns to follow a step of IV. The count of periods is even, because CKV's period
-# alternates by about 0.1 ns with the divider's modulus. Note that at 30 ns the
-# frequency still moves by up to 0.2 MHz and settles only by about 110 ns
-# (extracted VCO, tt), which limits how well the fit shows HD2 and HD3 below
-# about -55 dBc; each 10 ns more of settling costs about 30 CPU s here.
+# One run from enable for each input, because a step of the input takes over
+# 100 ns to reach the frequency through the V-to-I, while a run from enable
+# starts with the V-to-I at its own operating point. The count of periods is
+# even, because CKV's period alternates by about 0.1 ns with the divider's
+# modulus. Settle and count are set by the fit's third harmonic near -60 dBc:
+# at the lowest input the frequency still drifts by about 50 kHz from 110 to
+# 280 ns, and six periods read about 20 kHz of crossing noise. 30 ns and six
+# periods gave HD3 -54.7 dBc, while 150 ns and 16 periods gave HD2 and HD3
+# within 0.3 dB of a 400 ns settle (-52.8 and -61.3 dBc, extracted VCO, tt).
 TUNING_LEVELS = (-0.1, -0.0667, -0.0333, 0.0, 0.0333, 0.0667, 0.1)
-TUNING_SETTLE = 30e-9
-TUNING_PERIODS = 6
+TUNING_SETTLE = 150e-9
+TUNING_PERIODS = 16
 
 TUNING_DECK = """model tuning curve
 .include {header}
