@@ -4,10 +4,7 @@
 
 * KLU factors the extracted VCO's matrix in a third of the default solver's time.
 * ngspice has no .noise with KLU, so the noise benches stay off this fixture.
-* Bypass skips the evaluation of a device whose terminal voltages have not moved,
-* so the logic blocks cost little between clock edges. It cut 28% of a run's
-* analysis time and moved the ring's frequency by 0.015%.
-.options klu bypass=1
+.options klu
 
 * supplies
 Vdda vdda 0 {vdd}

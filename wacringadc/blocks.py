@@ -709,10 +709,11 @@ Vddd vddd 0 {{vdd}}
 Iref 0 iref 10u
 Xbias iref nb pb vdda 0 bias
 
-* VINT ramps 4 mV either side of VREF over 12 clock periods. VREF comes from
-* the charge pump's divider and capacitor, as at the top level; the pump's
-* switches follow UP and BIT, with IFF's inputs idle.
-Vint vint 0 PWL(0 {{vdd/2-4m}} 20n {{vdd/2-4m}} 140n {{vdd/2+4m}})
+* VINT ramps by 1 mV a clock period through VREF. VREF comes from the charge
+* pump's divider and capacitor, as at the top level, and settles about 2.6 mV
+* below VDDA/2 at tt, so the ramp starts 8 mV below VDDA/2 to keep room for a
+* negative offset. The pump's switches follow UP and BIT, with IFF's inputs idle.
+Vint vint 0 PWL(0 {{vdd/2-8m}} 20n {{vdd/2-8m}} 140n {{vdd/2+4m}})
 Xcp up upb bit bitb ifp ifn en nb pb vint vref vdda 0 chargepump
 Iifp 0 ifp 0
 Iifn 0 ifn 0

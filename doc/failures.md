@@ -182,6 +182,23 @@ A converter run takes about ten CPU minutes on the extracted VCO, against three 
 
 The solver's factor time fell by a factor of four, so the converter and VCO fixtures now set KLU. ngspice has no .noise with KLU, and the first sign-off run with KLU set for every bench lost noise_path. A longer step loses ring phase faster than it saves time, because the trapezoidal rule's error grows with the square of the step and the truncation check at the default trtol lets it through. A 0.8% slower ring moves the converter off the code that the search found with 50 ps, so the step stays at 50 ps. A converter run is therefore about nine CPU minutes, and the budget of four is not met.
 
+### Converter run cost with the drawn core
+
+The CI run of the converter with the drawn core took 110 minutes of wall time and 659 CPU minutes, past what the pair can afford. We timed 102 ns of the converter deck at tt on one thread beside other runs (the extracted core with the DAC's fixed parts and the summing master already drawn as wide devices, code 20, 50 ps step, KLU). The run took 50.1 s, of which about 14 s went to parsing and expanding the netlist and 35.7 s to the transient (2413 time points, 9039 iterations, three quarters of them in device evaluation). The wide devices took the extraction from 1409 to 729 devices and from 3105 to 2133 capacitors. Three more levers were timed on the same 102 ns:
+
+| change | transient | ring at code 20 |
+|---|---|---|
+| as drawn | 35.7 s | 250.48 MHz at a 20 ps step, 250.33 MHz at 50 ps |
+| the 60 dummy transistors left out | 34.4 s (-4%) | |
+| 100 ps maximum step | 27.1 s (-24%) | 249.83 MHz (-0.26%) |
+| bypass of devices whose terminals have not moved | 25.8 s (-28%) | 250.37 MHz (+0.015%) |
+
+We first took the bypass, since the logic blocks sit still between clock edges and the ring's frequency did not move in the first 100 ns. Over a whole 2.54 us record it did. At +50 mV and code 19 at tt the converter deck with bypass read a VCO ratio of 2.6407 in 5.0 CPU minutes, and without it 2.6240 in 6.65 minutes (the same deck and netlist, 157b86e). The ring ran 0.64% fast with bypass, and the agreement row read a density difference of 0.0179 against the model's 0.6222, where without bypass the density of 0.625 gives 0.0029. The bypass is out again. The dummies stay, because they are drawn and the extraction must match the layout. The 100 ps step stays out for the reason in the entry above. What was kept is the search on the VCO alone, ahead of the converter deck, where each trial no longer repeats the whole converter's operating point, and the wide DAC devices. The sign-off run's own figures are in doc/cpu_table.md.
+
+### Wide DAC devices copied more than their share
+
+With the DAC's fixed parts and the summing master drawn as wide devices at the units' current density, the tt centre moved from code 16 to code 20 and code 16 read 220.3 MHz. The kit bins the lvt device by width, so a 1.25 um unit copies 9.0% less than its share of a wide master at tt (12.4% at ss_cold, 5.6% at ff_hot), while a wide fixed part copies its share within 1.6%. The switched bits therefore weighed less against the fixed part. The fixed parts, the master and the CKV buffer's tail are now drawn 10% narrower, which halves the shortfall (4.8% at tt, 8.9% at ss_cold, 0.8% at ff_hot). Code 16 reads 225.7 MHz at tt and the trim bench picks codes 19, 16 and 14 at tt, ss_cold and ff_hot, with local steps of 3.15, 3.10 and 3.02% (design runs of 088696a on the extracted core).
+
 ### EN phase run read the start-up as the centre
 
 The first run of the EN-phase review (adc_sine with EN 2.5, 5 and 7.5 ns after a clock edge instead of 1 ns) found code 5 and slipped 89 to 92 times, with code 16 read at 345 MHz. The deck moved EN for the trim search too, whose trials time the VCO from 16 ns after the trial starts, so a later EN put the ring's first fast periods into the measurement. The deck now searches with EN at 2 ns and moves EN only for the converting run.
@@ -241,6 +258,18 @@ CP1's source is now 1.13 times its sink (XMU1 W=22.8 over 8.8 um of res_high_po)
 ### Tuning points from one staircase run
 
 To save the model bench a start-up per input, we first stepped the input through seven levels in one transient, 50 ns a level with 14 ns to settle. At tt the points came out compressed at the low end and about 12 MHz high at zero input (263.4 MHz where the search had measured 250.8 MHz at the same code), because the replica loop takes tens of nanoseconds to follow a step of IV, and the search's trials had also run with the first level applied. Each input is now its own run from enable, as in the tuning bench, and the model bench's zero-input point matches the tuning bench's (246.04 MHz at code 18, tt).
+
+### Tuning points read before they settled
+
+The tuning runs timed 6 periods after 30 ns from enable. At the lowest input the frequency still drifts by about 50 kHz between 110 and 280 ns, and a short count reads about 20 kHz of crossing noise, while the third harmonic at -60 dBc is only about 25 kHz. The fit read HD2 -59.2 and HD3 -54.7 dBc at tt, and the false HD3 was the largest term of the model's SNDR (52.46 dB). Stepping the input within one run does not help, because a 33 mV step takes over 100 ns to reach the frequency through the V-to-I. Both the model's block run and the tuning bench now settle 150 ns and count 16 periods. At tt that reads HD2 -52.96 and HD3 -61.6 dBc, within 0.3 dB of a 400 ns settle (-52.8 and -61.3 dBc), for about 100 CPU s more a run (design runs of 2d3df0a, extracted VCO):
+
+| settle, periods | CPU s | HD2, HD3 |
+|---|---|---|
+| 80 ns, 6 | 100 | -50.1, -72.1 dBc |
+| 120 ns, 6 | 149 | -51.6, -60.0 dBc |
+| 160 ns, 6 | 151 | -52.8, -62.3 dBc |
+| 150 ns, 16 | 190 | -52.96, -61.6 dBc |
+| 400 ns, 16 | 382 | -52.8, -61.3 dBc |
 
 ### Code sweep measure past the trial's end
 
