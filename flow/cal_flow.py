@@ -5,6 +5,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -152,6 +153,12 @@ def corner_timing(corner, liberty, results, work, env):
     return setup, hold, (x1 - x0, y1 - y0)
 
 
+def cpu_minutes():
+    """CPU time of this script and every tool it ran."""
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in used) / 60
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", type=Path,
@@ -215,6 +222,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     print(f"route_violations = {violations}")
+    print(f"# {cpu_minutes():.1f} CPU minutes")
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -115,6 +116,12 @@ def run_case(image, work, label, curve, seed, drift_tests=True):
     return int(summary.group(1)), int(summary.group(2))
 
 
+def cpu_minutes():
+    """CPU time of this script and every tool it ran."""
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in used) / 60
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--curves", default=str(ROOT / "tb" / "curves.txt"),
@@ -154,6 +161,7 @@ def run(args, work):
 
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
+    print(f"# {cpu_minutes():.1f} CPU minutes")
     return 0
 
 

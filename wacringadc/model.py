@@ -101,25 +101,8 @@ def check_params(raw):
     Keys the model does not use are ignored, so the benches can add figures
     for the record.
     """
-    if not isinstance(raw, dict):
-        raise ParameterError("the parameter file is not a JSON object")
-    params = {"corner": str(raw.get("corner", "?"))}
-    for name in ("clock_hz", "vdd_v", "c_int_f"):
-        params[name] = _scalar(raw, name, positive=True)
-    for name in ("iff_a_per_v", "iff_offset_a", "vref_v", "quantizer_offset_v", "t_mc_s"):
-        params[name] = _scalar(raw, name)
-    if not 0 <= params["t_mc_s"] < 1 / params["clock_hz"]:
-        raise ParameterError(f"t_mc_s: {params['t_mc_s']} is not within one clock period")
-
-    vin = _list(raw, "tuning.vin_v", least=MIN_POINTS, rising=True)
-    params["tuning"] = {
-        "vin_v": vin,
-        "f_hz": _list(raw, "tuning.f_hz", length=len(vin), positive=True),
-    }
-
-    vint = _list(raw, "vint_v", least=2, rising=True)
-    params["vint_v"] = vint
-    params["pump_a"] = {key: _list(raw, f"pump_a.{key}", length=len(vint)) for key in STATES}
+    params = check_density_params(raw)
+    params["quantizer_offset_v"] = _scalar(raw, "quantizer_offset_v")
 
     for block, density_key in (("path_noise", "psd_v2_per_hz"), ("ring_noise", "sf_hz2_per_hz")):
         points = _list(raw, f"{block}.f_hz", positive=True, rising=True)
@@ -144,7 +127,7 @@ def check_density_params(raw):
     """The parameters that a noise-free DC density needs, checked. The full
     parameter file passes too, and its other keys are ignored."""
     if not isinstance(raw, dict):
-        raise ParameterError("the parameters are not a JSON object")
+        raise ParameterError("the parameter file is not a JSON object")
     params = {"corner": str(raw.get("corner", "?"))}
     for name in ("clock_hz", "vdd_v", "c_int_f"):
         params[name] = _scalar(raw, name, positive=True)
