@@ -183,8 +183,8 @@ Review runs
 
 These are make targets outside CI (review/review.toml). Their results:
 
-- D3 (``make review-d3``, schematic blocks around the extracted VCO, this cut): at ff_hot the search chose code 14 (252.85 MHz). Converting at code 13 gave 0 slips and lag margins of 2.19 ns to the low edge and 0.77 ns to the high edge; at code 15 it gave 0 slips, 0.51 ns and 2.95 ns. One code either side of the search's result keeps the loop locked with more than the 0.3 ns that the margin rows ask at the searched code. An earlier attempt stopped in the deck, because the converter fixture's save list left out the node that carries the offset; the deck now saves it. A run on the layout before the CKV buffer's tail was shortened left only 0.29 ns at code 15.
-- D4 (``make review-d4``, schematic blocks around the extracted VCO, this cut): at tt with EN at 11, 13.5, 16 and 18.5 ns (0, 2.5, 5 and 7.5 ns after the clock edge at 11 ns) every run gave 0 slips; the least margins were 0.87 ns to the low edge (EN on the edge) and 1.58 ns to the high edge (7.5 ns after it). Two earlier attempts failed through bench faults (doc/failures.md, EN phase run read the start-up as the centre, and the same save-list fault as D3).
+- D3 (``make review-d3``, schematic blocks around the extracted VCO, circuits of 040c70c): at ff_hot the search chose code 14 (252.85 MHz). Converting at code 13 gave 0 slips and lag margins of 2.19 ns to the low edge and 0.77 ns to the high edge; at code 15 it gave 0 slips, 0.51 ns and 2.95 ns. One code either side of the search's result keeps the loop locked with more than the 0.3 ns that the margin rows ask at the searched code. An earlier attempt stopped in the deck, because the converter fixture's save list left out the node that carries the offset; the deck now saves it. A run on the layout before the CKV buffer's tail was shortened left only 0.29 ns at code 15.
+- D4 (``make review-d4``, schematic blocks around the extracted VCO, circuits of 040c70c): at tt with EN at 11, 13.5, 16 and 18.5 ns (0, 2.5, 5 and 7.5 ns after the clock edge at 11 ns) every run gave 0 slips; the least margins were 0.87 ns to the low edge (EN on the edge) and 1.58 ns to the high edge (7.5 ns after it). Two earlier attempts failed through bench faults (doc/failures.md, EN phase run read the start-up as the centre, and the same save-list fault as D3).
 - R5 (``make review-r5``): noise_path reads 41.8 uV rms and -64.6 dBc at tt, 42.5 uV rms and -64.4 dBc at ff_hot; the IREF master's share is -68.6 and -68.4 dBc.
 - R7 (``make review-r7``, schematic): the replica's diode half carries 14.3 uA of 90.9 uA (15.8%) at ss_cold and 35.6 uA of 94.8 uA (37.5%) at ff_hot; the replica's low level sits 1.9 mV below and 12.3 mV above VL.
 

@@ -132,6 +132,22 @@ We sized the replica-biased stage on scratch runs of the ring with its replica l
 
 A small diode half leaves the curve compressive and a large one expansive, and the crossover moves with the corner. The replica_dc bench shows why: the diode half carries 15% of the tail current at the low level at ss_cold, 28% at tt and 36% at ff_hot, because |VTP| sits much closer to VSW when cold. The wider pair helps at ss_cold, a larger VSW and longer loads do not, and a linear resistor across the load makes every corner compressive. We kept diode 2 um, bias device 4 um and pair 32 um. The tuning bench through the real V-to-I, now that it no longer reads the enable transient (see below), gives HD2 of -45.3 dBc at tt, -39.6 dBc at ss_cold and -64.0 dBc at ff_hot against the -50 dBc target (sign-off run on the extracted VCO, see the pending list). The V-to-I is not the cause: with an ideal current into IV in place of it, the extracted VCO at tt and code 19 steps 6.38, 6.32, 6.31, 6.27, 6.20, 6.20 and 6.16 MHz per 2.6 uA from -7.8 to +10.4 uA, the same 3 to 4% fall in slope (scratch run), while VBP falls 7 mV a step as the replica loop holds the swing. The three recorded attempts at ss_cold are the load split, the pair width and the swing (VSW, load length, parallel resistor). What is left is a swing that tracks part of |VTP|, which changes the swing reference's topology and needs a review of the plan first.
 
+### Swing amplifier's tail in triode
+
+The ring headroom bench (EN high, the ring running, codes 0, 31 and the searched one) read -245 mV at tt and ss_cold and -249 mV at ff_hot. The swing amplifier's PMOS tail (W=16, L=4) had 0.12 V across it against a saturation voltage of 0.37 V, so it carried 10.3 uA of its 20. The pair's inputs sit at VL, 0.75 V below VDDA, and the pair (W=10, L=1) needed about 0.61 V of VSG. Three sizings were run on the VCO schematic (vco_headroom, design runs of 2c2928e's parent):
+
+| pair, tail reference, tail (W/L, um) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 40/1, 40/2, 80/2 | +28 mV | -48 mV | +7.5 mV (DC run) |
+| 150/1, 160/1, 320/1 | +85.8 mV | +63.4 mV | -9.4 mV |
+| 90/0.75, 160/1, 320/1, XCP 48 x 12 um | +85.9 mV | +66.4 mV | -7.8 mV |
+
+The second sizing left the replica loop 10.3 degrees of phase margin at tt, because the pair's capacitance pulls the loop's second poles down. The third is kept. It gives the loop 61.8, 56.9 and 65.0 degrees (vco_loop on the extracted core), cuts VBP's noise from 40.1 to 32.0 uV rms from 1 to 100 kHz (schematic .noise at tt), and carries 18.5 uA in the tail at tt. At ff_hot the loads need VBP within 0.4 V of VDDA at code 0, and the pair's output device then sits at the edge of triode. Its margin needs a large pair VSG at ff_hot, while the tail at ss_cold needs a small one, and the lvt |VTP| moves by about 0.42 V between the two corners, more than the window between them. Over about 40 DC sizings the output device never read above 27.5 mV at ff_hot, and every sizing that kept ss_cold above 50 mV put it below zero. An NMOS-input amplifier would fit, but it changes the block's topology and waits for the pair's VCO, so ring_headroom stays pending at ff_hot.
+
+### Tuning curve's HD2 after the amplifier resize
+
+The resized amplifier took the tuning bench's HD2 at tt from -53.8 to -45.7 dBc (the DAC's narrowing kept in both, design runs of 2c2928e). The loop's DC accuracy does not explain it: VBP's mean matches within 0.5 mV over +/-100 mV. What changed is VBP's ripple at the ring frequency, 5 mV peak to peak with the old amplifier and its 10 x 10 um XCP against 1.6 mV now, and the old amplifier with the larger XCP alone reads -46.7 dBc. The ring's own curve with a quiet VBP is near -46 dBc, as the earlier runs with an ideal current into IV showed, and the -54 dBc came from ripple that partly offset the curvature. Three attempts to win it back were run at tt: a longer pair at the same W/L (W=180, L=1.5, then W=240, L=2) left 40.4 and 28.2 degrees of loop margin; the first with XCP at 48 x 26 um kept 58.3 degrees but lost the tail's headroom at ss_cold (48.7 mV) and read HD3 -57.7 dBc; and half the tail current gave -45.9 dBc. None is kept. The pair cancels the even-order term, which is why the plan's third revision is built next.
+
 ### Enable edge kicked NB
 
 The ring read 248.2 MHz 20 ns after enable at tt and code 19, and 252.8 MHz 250 ns later (scratch run of the tuning fixture on the extracted core). The trim search times its trials from 15 ns after enable and the tuning bench from 29 ns, so both read this transient. NB jumped 28 mV during the enable edge and then sank back through IREF's master over microseconds, dragging VL and the tail currents with it. The cause was the layout: NB's met3 strap ran beside EN's in the strap bank, 25 fF along the whole stack. NB's strap now sits between VSS and VDDA (0.06 fF to EN), and the same run reads 254.0 MHz at 20 ns and 252.9 MHz at 250 ns, so the search's window reads 0.4% high. The tuning rows moved with the fix, because the old curve mixed the transient into every point. At tt, ss_cold and ff_hot HD2 went from -51.5, -39.1 and -51.8 dBc to -44.3, -38.1 and -62.4 dBc, and HD3 from -59.8, -88.1 and -52.6 dBc to -81.5, -56.1 and -68.5 dBc (signoff sim tuning before and after, extracted VCO).
