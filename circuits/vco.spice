@@ -117,7 +117,7 @@ XCW VDDA vl sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds VL to VDDA at the ring 
 * amplifier tail reference
 XMPN pl NB spn VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRPN spn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=29.6
-XMPL pl pl VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ PB-like reference (the VCO has no PB pin), wide at L=1 so its copy needs little VSD
+XMPL pl pl VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PB-like reference, the VCO has no PB pin
 
 * replica, one side of a stage at full current
 XRK mrep IV trep VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ matches a stage's cascode
@@ -128,16 +128,12 @@ XRLD vrep vrep VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=
 XRLB vrep vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * swing amplifier, VBP follows the replica's low level
-* At ff_hot and code 0 the loads want VBP within 0.4 V of VDDA, about where the
-* pair's common source less its VDSAT lies, so XMAN sits at the edge of triode
-* there and the loop's DC gain falls to about 10 dB. A pair with less VSG, which
-* keeps the tail saturated at ss_cold, lowers that common source further.
-XMAT at pl VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ twice XMPL, 18.5 uA at tt; its 0.12 V VSD at ss_cold copies 15 uA
-XMAP am vrep at VDDA sky130_fd_pr__pfet_01v8_lvt w=90 l=0.75 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ PMOS pair near weak inversion, so its VSG leaves the tail 0.12 V of the 0.78 V at ss_cold; L=0.75 keeps its gate light on the replica's output
-XMAN vbp vl at VDDA sky130_fd_pr__pfet_01v8_lvt w=90 l=0.75 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XMAT at pl VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA
+XMAP am vrep at VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PMOS pair, its inputs sit 0.75 V below VDDA
+XMAN vbp vl at VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMAD am am VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMAO vbp am VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCP VDDA vbp sky130_fd_pr__cap_mim_m3_1 w=48 l=12 $ dominant pole of the replica loop, and a filter on the load gates; the wide pair's capacitance brings the second poles down, so this is nearly six times the first cut's
+XCP VDDA vbp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the replica loop, and a filter on the load gates
 
 * stage 1
 XK1 m1 IV t1 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ cascode, keeps the DAC's rail capacitance off the pair's sources

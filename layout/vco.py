@@ -780,12 +780,10 @@ class Group:
             self.gates = [gate, other[1], other[1], gate]
             self.regions = [drain, source, other[0], source, drain]
         else:
-            count = fingers or 4
-            assert count % 4 == 0, f"{names}: a pair is drawn with a multiple of four fingers"
-            drains = [drain] * (count // 2) + [other[0]] * count + [drain] * (count // 2)
-            self.gates = [gate] * (count // 2) + [other[1]] * count + [gate] * (count // 2)
-            self.regions = [source] + [drains[k] if k % 2 == 0 else source
-                                       for k in range(2 * count)]
+            count = 4
+            self.gates = [gate] * 2 + [other[1]] * 4 + [gate] * 2
+            self.regions = [source, drain, source, other[0], source, other[0], source, drain,
+                            source]
         if reverse:
             self.gates, self.regions = self.gates[::-1], self.regions[::-1]
         self.w = snap(w / count)
@@ -918,9 +916,8 @@ def draw_stack(layout, top, circuits, x0, y_base, bank, row_b_left):
     columns = [
         {"name": "amplifier", "caps": ["XCW", "XCP"],
          "C": [group("XMAD", "XMAO", style="pair", fingers=2)],
-         # the tail's fingers as tall as its reference's
-         "D": [group("XMPL", fingers=10), group("XMAT", fingers=20),
-               group("XMAP", "XMAN", style="pair", fingers=8)]},
+         "D": [group("XMPL"), group("XMAT", fingers=2),
+               group("XMAP", "XMAN", style="pair", fingers=2)]},
         {"name": "replica", "cascode": group("XRK", fingers=CASCODE_FINGERS),
          "C": [group("XRE"), group("XRA", fingers=4)],
          "D": [group("XRLD"), group("XRLB", fingers=2)]},
