@@ -212,9 +212,9 @@ The calibration logic is a new block with ports of its own, so it had the same r
    * - C2
      - The threshold was taken from the chosen code's own count, so the error could reach a whole step before a request.
      - erodes margin
-     - recal when the check's count is more than half the step plus 2 counts from 500.
+     - recal when the check's count is more than half the step plus 1 count from 500.
      - cal_bench drift cases
-     - Mended, with about one count of margin at 0.7 of a step (R1).
+     - Mended. The first threshold, half the step plus 2 counts, left about one count of margin at 0.7 of a step (R1), and on the curves of the current VCO (make curves, 72d809a) it missed a 0.7 step drift on ff_hot's curve moved up half a step, where the step is 15 counts. With 1 count cal_bench passes every case, including no request at 0.3 of a step.
    * - C3
      - Half a 3.2 to 3.4% step plus the count's error leaves about 0.1% of the 2% limit for the extracted VCO's departure from the curve, and a mismatched MSB carry at ss_cold's code 15 could exceed it.
      - erodes margin

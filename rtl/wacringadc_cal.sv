@@ -3,7 +3,7 @@
 // 250 MHz) and search the trim code from 16 by successive approximation, then
 // keep the nearer of the result and the code above it. After done, a rising
 // edge of check holds the input again for one window at the kept code and
-// raises recal if the count is more than half a step plus 2 counts from 500.
+// raises recal if the count is more than half a step plus 1 count from 500.
 
 module wacringadc_cal (
     input  logic       clk,
@@ -168,10 +168,11 @@ module wacringadc_cal (
     assign next_code       = keep_trial ? trim : code;
     assign next_code_count = keep_trial ? count : code_count;
     assign above_nearer    = distance(count, TARGET) < distance(code_count, TARGET);
-    // Half a step plus 2 counts, doubled. The 2 counts cover the sampling
-    // error of the count at both ends of the window.
+    // Half a step plus 1 count, doubled. The count covers the sampling error
+    // at the window's ends. With 2 counts a 0.7 step drift on a 15-count step
+    // went undetected.
     assign error_twice     = {distance(count, TARGET), 1'b0};
-    assign limit_twice     = {1'b0, step} + (WIDTH+1)'(4);
+    assign limit_twice     = {1'b0, step} + (WIDTH+1)'(2);
 
     always_ff @(posedge clk or negedge rst_sync_n)
         if (!rst_sync_n) begin

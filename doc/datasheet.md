@@ -100,7 +100,7 @@ doc/error_budget.md splits the SNDR into its sources and the window into its ter
 
 The calibration logic (rtl/wacringadc_cal.sv) finds the trim code at zero input. It counts CKV on both edges over windows of 100 clock cycles, so 250 MHz reads 500, runs a successive approximation from code 16 that keeps a trial while its count is at most 500, then measures the code above the result and keeps the nearer of the two. This is the decks' own search, and fed the trim bench's per-code frequencies at tt, ss_cold and ff_hot it picks the same codes 18, 15 and 14 (tests/test_cal.py). Each code change waits 13 cycles, 10 for the VCO and 3 for the synchroniser, and when the lower code wins the logic waits again before done rises, so a calibration takes 686 clock cycles (6.86 us), or 699 when the lower code is kept. The code is then held.
 
-A check, started by a rising edge of check once done is high, tests whether the held code is still the best one. It raises hold_input, waits 13 cycles, counts one window and raises recal if the count is more than half the step between the chosen code and its neighbour, plus 2 counts, away from 500. The input must be held at zero while hold_input is high, because it moves the count by about 0.5 count per mV. A check takes 116 cycles and leaves done high.
+A check, started by a rising edge of check once done is high, tests whether the held code is still the best one. It raises hold_input, waits 13 cycles, counts one window and raises recal if the count is more than half the step between the chosen code and its neighbour, plus 1 count, away from 500. The input must be held at zero while hold_input is high, because it moves the count by about 0.5 count per mV. A check takes 116 cycles and leaves done high.
 
 | port | direction | use |
 |---|---|---|

@@ -142,11 +142,11 @@ The ring headroom bench (EN high, the ring running, codes 0, 31 and the searched
 | 150/1, 160/1, 320/1 | +85.8 mV | +63.4 mV | -9.4 mV |
 | 90/0.75, 160/1, 320/1, XCP 48 x 12 um | +85.9 mV | +66.4 mV | -7.8 mV |
 
-The second sizing left the replica loop 10.3 degrees of phase margin at tt, because the pair's capacitance pulls the loop's second poles down. The third is kept. It gives the loop 61.8, 56.9 and 65.0 degrees (vco_loop on the extracted core), cuts VBP's noise from 40.1 to 32.0 uV rms from 1 to 100 kHz (schematic .noise at tt), and carries 18.5 uA in the tail at tt. At ff_hot the loads need VBP within 0.4 V of VDDA at code 0, and the pair's output device then sits at the edge of triode. Its margin needs a large pair VSG at ff_hot, while the tail at ss_cold needs a small one, and the lvt |VTP| moves by about 0.42 V between the two corners, more than the window between them. Over about 40 DC sizings the output device never read above 27.5 mV at ff_hot, and every sizing that kept ss_cold above 50 mV put it below zero. An NMOS-input amplifier would fit, but it changes the block's topology and waits for the pair's VCO, so ring_headroom stays pending at ff_hot.
+The second sizing left the replica loop 10.3 degrees of phase margin at tt, because the pair's capacitance pulls the loop's second poles down. The third gives the loop 61.8, 56.9 and 65.0 degrees (vco_loop on the extracted core), cuts VBP's noise from 40.1 to 32.0 uV rms from 1 to 100 kHz (schematic .noise at tt), and carries 18.5 uA in the tail at tt. It was committed and then reverted, because the code sweep of the extracted VCO (make curves on 7893c8e's parent) bent at high codes with it: at tt the steps fell from about 7 to 4 MHz from code 22 and jumped 30 MHz at code 28, at ff_hot the same happened from code 17 with a jump at 21, and at ss_cold code 17 read 9 MHz below code 16. With the old amplifier every corner's sweep rises smoothly (make curves on 72d809a). The amplifier's tail therefore still runs in triode, and ring_headroom stays pending at every corner. At ff_hot the loads need VBP within 0.4 V of VDDA at code 0, and the pair's output device then sits at the edge of triode. Its margin needs a large pair VSG at ff_hot, while the tail at ss_cold needs a small one, and the lvt |VTP| moves by about 0.42 V between the two corners, more than the window between them. Over about 40 DC sizings the output device never read above 27.5 mV at ff_hot, and every sizing that kept ss_cold above 50 mV put it below zero. An NMOS-input amplifier would fit both corners, but it changes the block's topology and waits for the pair's VCO.
 
-### Tuning curve's HD2 after the amplifier resize
+### Tuning curve's HD2 with the resized amplifier
 
-The resized amplifier took the tuning bench's HD2 at tt from -53.8 to -45.7 dBc (the DAC's narrowing kept in both, design runs of 2c2928e). The loop's DC accuracy does not explain it: VBP's mean matches within 0.5 mV over +/-100 mV. What changed is VBP's ripple at the ring frequency, 5 mV peak to peak with the old amplifier and its 10 x 10 um XCP against 1.6 mV now, and the old amplifier with the larger XCP alone reads -46.7 dBc. The ring's own curve with a quiet VBP is near -46 dBc, as the earlier runs with an ideal current into IV showed, and the -54 dBc came from ripple that partly offset the curvature. Three attempts to win it back were run at tt: a longer pair at the same W/L (W=180, L=1.5, then W=240, L=2) left 40.4 and 28.2 degrees of loop margin; the first with XCP at 48 x 26 um kept 58.3 degrees but lost the tail's headroom at ss_cold (48.7 mV) and read HD3 -57.7 dBc; and half the tail current gave -45.9 dBc. None is kept. The pair cancels the even-order term, which is why the plan's third revision is built next.
+While it was in, the resized amplifier took the tuning bench's HD2 at tt from -53.8 to -45.7 dBc (the DAC's narrowing kept in both, design runs of 2c2928e). The loop's DC accuracy does not explain it: VBP's mean matches within 0.5 mV over +/-100 mV. What changed is VBP's ripple at the ring frequency, 5 mV peak to peak with the old amplifier and its 10 x 10 um XCP against 1.6 mV now, and the old amplifier with the larger XCP alone reads -46.7 dBc. The ring's own curve with a quiet VBP is near -46 dBc, as the earlier runs with an ideal current into IV showed, and the -54 dBc came from ripple that partly offset the curvature. Three attempts to win it back were run at tt: a longer pair at the same W/L (W=180, L=1.5, then W=240, L=2) left 40.4 and 28.2 degrees of loop margin; the first with XCP at 48 x 26 um kept 58.3 degrees but lost the tail's headroom at ss_cold (48.7 mV) and read HD3 -57.7 dBc; and half the tail current gave -45.9 dBc. None was kept, and the resize itself was reverted (above). With the old amplifier the curve's HD2 at tt therefore rests in part on VBP's ripple, which the pair's VCO must not count on.
 
 ### Enable edge kicked NB
 
@@ -325,3 +325,7 @@ With the platform's full-adder map the 10-bit CKV counter missed 400 MHz at the 
 ### Monitor during conversion
 
 The first logic kept counting windows after done while the converter converted, to raise recal on a drift. The input moves the count by about 0.5 count per mV, so a 20 mV DC input raised recal with no drift, and the threshold was taken from the chosen code's count rather than from the target. The monitor now runs only on a check request, with the input held at zero, and compares against the target (C1 and C2 in doc/design_review.rst).
+
+### Drift check threshold at 0.7 of a step
+
+The check raised recal when its count was more than half the step plus 2 counts from 500. With the curves of the current VCO (make curves on 72d809a), ff_hot's curve moved up half a step holds code 13, whose step to code 14 is 7.57 MHz, 15 counts. A 0.7 step drift then leaves 10.6 counts against a limit of 9.6, and each of the three counts behind the compare reads within a count, so cal_bench saw no recal once. The threshold is now half the step plus 1 count, which keeps 4 counts of margin at 0.3 of a step and 2 at 0.7.
