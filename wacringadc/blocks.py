@@ -709,11 +709,13 @@ Vddd vddd 0 {{vdd}}
 Iref 0 iref 10u
 Xbias iref nb pb vdda 0 bias
 
-* VINT ramps by 1 mV a clock period through VREF. VREF comes from the charge
-* pump's divider and capacitor, as at the top level, and settles about 2.6 mV
-* below VDDA/2 at tt, so the ramp starts 8 mV below VDDA/2 to keep room for a
-* negative offset. The pump's switches follow UP and BIT, with IFF's inputs idle.
-Vint vint 0 PWL(0 {{vdd/2-8m}} 20n {{vdd/2-8m}} 140n {{vdd/2+4m}})
+* VINT ramps from 16 mV below VDDA/2 to 16 mV above over 24 clock periods.
+* VREF comes from the charge pump's divider and capacitor, as at the top level.
+* EN low clamps VINT to VREF, and VREF then takes about 50 ns to return, so
+* VINT waits at VDDA/2 until the clamp has let go. A mismatch sample's offset
+* reached beyond +1.6 mV. The pump's switches follow UP and BIT, with IFF's
+* inputs idle.
+Vint vint 0 PWL(0 {{vdd/2}} 15n {{vdd/2}} 16n {{vdd/2-16m}} 20n {{vdd/2-16m}} 260n {{vdd/2+16m}})
 Xcp up upb bit bitb ifp ifn en nb pb vint vref vdda 0 chargepump
 Iifp 0 ifp 0
 Iifn 0 ifn 0
@@ -740,7 +742,7 @@ Cdout dout 0 10f
 .save v(clki) v(bit) v(vint) v(vref)
 
 .control
-tran 50p 150n
+tran 50p 270n
 wrdata quantizer.dat v(clki) v(bit) v(vint) v(vref)
 .endc
 

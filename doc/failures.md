@@ -142,7 +142,7 @@ The ring headroom bench (EN high, the ring running, codes 0, 31 and the searched
 | 150/1, 160/1, 320/1 | +85.8 mV | +63.4 mV | -9.4 mV |
 | 90/0.75, 160/1, 320/1, XCP 48 x 12 um | +85.9 mV | +66.4 mV | -7.8 mV |
 
-The second sizing left the replica loop 10.3 degrees of phase margin at tt, because the pair's capacitance pulls the loop's second poles down. The third gives the loop 61.8, 56.9 and 65.0 degrees (vco_loop on the extracted core), cuts VBP's noise from 40.1 to 32.0 uV rms from 1 to 100 kHz (schematic .noise at tt), and carries 18.5 uA in the tail at tt. It was committed and then reverted, because the code sweep of the extracted VCO (make curves on 7893c8e's parent) bent at high codes with it: at tt the steps fell from about 7 to 4 MHz from code 22 and jumped 30 MHz at code 28, at ff_hot the same happened from code 17 with a jump at 21, and at ss_cold code 17 read 9 MHz below code 16. With the old amplifier every corner's sweep rises smoothly (make curves on 72d809a). The amplifier's tail therefore still runs in triode, and ring_headroom stays pending at every corner. At ff_hot the loads need VBP within 0.4 V of VDDA at code 0, and the pair's output device then sits at the edge of triode. Its margin needs a large pair VSG at ff_hot, while the tail at ss_cold needs a small one, and the lvt |VTP| moves by about 0.42 V between the two corners, more than the window between them. Over about 40 DC sizings the output device never read above 27.5 mV at ff_hot, and every sizing that kept ss_cold above 50 mV put it below zero. An NMOS-input amplifier would fit both corners, but it changes the block's topology and waits for the pair's VCO.
+The second sizing left the replica loop 10.3 degrees of phase margin at tt, because the pair's capacitance pulls the loop's second poles down. The third gives the loop 61.8, 56.9 and 65.0 degrees (vco_loop on the extracted core), cuts VBP's noise from 40.1 to 32.0 uV rms from 1 to 100 kHz (schematic .noise at tt), and carries 18.5 uA in the tail at tt. It was committed and then reverted, because the code sweep of the extracted VCO (make curves on 7893c8e's parent) bent at high codes with it: at tt the steps fell from about 7 to 4 MHz from code 22 and jumped 30 MHz at code 28, at ff_hot the same happened from code 17 with a jump at 21, and at ss_cold code 17 read 9 MHz below code 16. With the old amplifier every corner's sweep rises smoothly (make curves on 72d809a). The ring itself was not at fault. Runs of the extracted core with the resize at ff_hot showed a single operating point, the amplifier saturated, and the ring stepping about 7.6 MHz a code, while CKV's periods alternated long and short (3.04 and 3.84 ns at code 19), so the sweep's three-period count read either two long periods or two short ones. The wider amplifier column lengthened the rails in the CKV buffer's channel, and CKV's rail coupled 10.84 fF onto the buffer pair's tail node (xs) instead of 6.91 fF. CKV's edges kicked that tail, and the AC-coupled first inverter settled into a period-two pattern that moved each edge by about 0.5 ns. With that capacitor removed from the extracted netlist, CKV's periods agreed within 15 ps. A resize must therefore come with CKV shielded from xs in layout/vco.py, and its extraction must show equal CKV periods at every corner. Until then the amplifier's tail still runs in triode, and ring_headroom stays pending at every corner. At ff_hot the loads need VBP within 0.4 V of VDDA at code 0, and the pair's output device then sits at the edge of triode. Its margin needs a large pair VSG at ff_hot, while the tail at ss_cold needs a small one, and the lvt |VTP| moves by about 0.42 V between the two corners, more than the window between them. Over about 40 DC sizings the output device never read above 27.5 mV at ff_hot, and every sizing that kept ss_cold above 50 mV put it below zero. An NMOS-input amplifier would fit both corners, but it changes the block's topology and waits for the pair's VCO.
 
 ### Tuning curve's HD2 with the resized amplifier
 
@@ -286,6 +286,10 @@ The tuning runs timed 6 periods after 30 ns from enable. At the lowest input the
 | 160 ns, 6 | 151 | -52.8, -62.3 dBc |
 | 150 ns, 16 | 190 | -52.96, -61.6 dBc |
 | 400 ns, 16 | 382 | -52.8, -61.3 dBc |
+
+### Quantizer ramp held VREF down
+
+The quantizer-offset deck ramped VINT from 8 mV below VDDA/2 to 4 mV above over 12 clock periods. In the sign-off run of b0d7718 the second mismatch sample at tt stopped the model bench with "the ramp does not cross the threshold", its decisions all low up to +1.6 mV. EN low clamps VINT to VREF, so the ramp's starting level had pulled VREF down by about 4 mV, and VREF, from the pump's 22 kOhm divider and 2 pF, followed it back during the ramp, so VINT - VREF spanned only about 6 mV. VINT now waits at VDDA/2 while the clamp holds, then ramps from 16 mV below to 16 mV above over 24 periods. On the same netlists the nominal tt offset reads -0.42 mV and the second sample +3.32 mV (design runs of the deck alone).
 
 ### Code sweep measure past the trial's end
 
