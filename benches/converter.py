@@ -38,8 +38,9 @@ def converter_deck(mode, header, netlist, code, params, temp=None):
     title, body = (BENCHES / DECKS[mode]).read_text().split("\n", 1)
     lines = [title, f".include {header}", f".include {netlist}"]
     lines.append(f".param code={int(code)} " + " ".join(f"{name}={value:g}" for name, value in params.items()))
+    # the header's .temp is the corner's, and the last .temp read is the one used
     if temp is not None:
-        lines += [".control", f"set converter_temp = {temp:g}", ".endc"]
+        lines.append(f".temp {temp:g}")
     lines.append(body.replace("$ROOT", str(ROOT)))
     return "\n".join(lines)
 

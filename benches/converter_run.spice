@@ -1,11 +1,6 @@
 * converting run: 50 settling and 200 judged clock periods after enable
 
 .control
-* a run that warms up after its trim search sets converter_temp
-if $?converter_temp
-  option temp = $converter_temp
-  reset
-end
 tran 50p 2.54u
 let div = v(xadc.xdivider.div)
 set wr_singlescale

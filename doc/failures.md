@@ -215,6 +215,10 @@ We first took the bypass, since the logic blocks sit still between clock edges a
 
 With the DAC's fixed parts and the summing master drawn as wide devices at the units' current density, the tt centre moved from code 16 to code 20 and code 16 read 220.3 MHz. The kit bins the lvt device by width, so a 1.25 um unit copies 9.0% less than its share of a wide master at tt (12.4% at ss_cold, 5.6% at ff_hot), while a wide fixed part copies its share within 1.6%. The switched bits therefore weighed less against the fixed part. The fixed parts, the master and the CKV buffer's tail are now drawn 10% narrower, which halves the shortfall (4.8% at tt, 8.9% at ss_cold, 0.8% at ff_hot). Code 16 reads 225.7 MHz at tt and the trim bench picks codes 19, 16 and 14 at tt, ss_cold and ff_hot, with local steps of 3.15, 3.10 and 3.02% (design runs of 088696a on the extracted core).
 
+### Warm-up run at the calibration temperature
+
+The warm-up bench (adc_drift) searches at 27 C and converts 20 K warmer. In the sign-off run of b0d7718 it gave exactly the figures of adc_sine at tt, and its converter log read TEMP = 27. The converter deck set the temperature with `option temp` in its control section and then called `reset`, which parsed the netlist again and restored the header's `.temp 27`. The command bench now writes `.temp 47` into the deck after the header, where the last `.temp` read is the one used. Converting warm, the ring runs 4.7% slow at the code found at 27 C (VCO ratio 2.375 against 2.492), the lag reaches 10.09 ns and the loop slips twice (`signoff sim` design run at tt), so no_slip_warm was never met and stands in the pending list. The ring drifts by about -0.24%/K, more than a trim step in 13 K.
+
 ### EN phase run read the start-up as the centre
 
 The first run of the EN-phase review (adc_sine with EN 2.5, 5 and 7.5 ns after a clock edge instead of 1 ns) found code 5 and slipped 89 to 92 times, with code 16 read at 345 MHz. The deck moved EN for the trim search too, whose trials time the VCO from 16 ns after the trial starts, so a later EN put the ring's first fast periods into the measurement. The deck now searches with EN at 2 ns and moves EN only for the converting run.
