@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work (D0 to D8), and the project's own second review added R1 to R4. The VCO was then revised to replica-feedback bias, and a reviewer with only the specification, the revised plan and the first cut's figures added R5 to R9. The calibration logic's own review added C1 to C9 (last table). The transistor design departed from that plan in five points (a full-current replica, tail cascodes behind the drawn DAC with IV lifted over the unit gates, the pumps held on their dummies while EN is low, the quantizer's local tail reference, and the V-to-I's gain set against the measured VCO). A reviewer who had only the specification and a description of those changes worked cases through them by hand and found V1 to V9.
+The plan was reviewed before circuit work (D0 to D8), and the project's own second review added R1 to R4. The VCO was then revised to replica-feedback bias, and a reviewer with only the specification, the revised plan and the first cut's figures added R5 to R9. The calibration logic's own review added C1 to C9 (last table). The transistor design departed from that plan in five points (a full-current replica, tail cascodes behind the drawn DAC with IV lifted over the unit gates, the pumps held on their dummies while EN is low, the quantizer's local tail reference, and the V-to-I's gain set against the measured VCO). A reviewer who had only the specification and a description of those changes worked cases through them by hand and found V1 to V9. The built single-ended converter was then reviewed again (N1 to N6 and M1 to M4, last table), and each finding's repair is shown by the run that covers it.
 
 The table keeps the case, its severity, the fix, the test or run that covers it, and what that run showed. Figures are from ``signoff sim`` design runs unless the row says otherwise; the datasheet has the sign-off run's figures.
 
@@ -257,3 +257,167 @@ The calibration logic is a new block with ports of its own, so it had the same r
      - A max-delay on the Gray paths instead of the groups.
      - none
      - Not mended; the block is 164.5 um across and the skew budget is a whole CKV period (2.5 ns).
+
+Review of the built single-ended converter
+------------------------------------------
+
+Two reviewers read the single-ended converter's netlists, benches, model and measurement code after its sign-off at three corners, one working device cases by hand from the kit's models and the other re-running the model's pure-Python part. N1 to N6 are their circuit and bench findings and M1 to M4 their model findings. Figures below come from the sign-off run of 05f8a5f on a clean clone (schematic blocks around the extracted VCO core) unless the row names a design run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 24 16 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - N1
+     - The CKV buffer's tail, an NB-density sink, kept about 0.15 V at ss_cold, below its saturation voltage, so its current moved at twice the ring frequency.
+     - erodes margin
+     - The tail copies the summing master (its density and 0.11 V of degeneration need about 0.25 V) instead of NB.
+     - vco_headroom, buffer tail group, at every corner with the ring running
+     - Mended. With the ring running, the buffer tail keeps at least 255 mV at tt, 129 mV at ss_cold and 499 mV at ff_hot, each least at code 0 (vco_headroom, VCO schematic). The tail copies the master's density after the 10% narrowing too.
+   * - N2
+     - cp_dc drove the pump's IFF inputs from ideal sources, so the DC error into VINT was never measured at the working point.
+     - rule broken
+     - cp_dc is fed by the real V-to-I at 0 and +/-200 mV, with no ideal source between the blocks, and the project's row pump_dc_error holds the error within +/-0.5 uA.
+     - cp_dc and pump_dc_error at every corner
+     - Mended. The DC error into VINT reads +0.066, +0.224 and -0.079 uA at tt, ss_cold and ff_hot, the larger of zero and full-scale input, with the CP1 ratio at 1.130, 1.134 and 1.127.
+   * - N3
+     - The headroom row covered 16 V-to-I devices with EN low, and the VCO's tail cascodes, DAC units, buffer tail and swing amplifier were never probed.
+     - verification gap
+     - A command bench with EN high and the ring running, at the searched code and codes 0 and 31, prints the least VDS - VDSAT over two ring periods for each device group of the VCO's current chain, and the row ring_headroom judges them.
+     - vco_headroom and ring_headroom at every corner
+     - Bench in CI; the row misses at every corner (pending, ring_headroom). The swing amplifier's PMOS tail reads -246.5, -245.8 and -249.1 mV, in triode, because its pair's inputs sit at VL, 0.75 V below VDDA. Every other group keeps at least 64 mV, the least being the DAC's bits at code 31 at ff_hot, except the amplifier pair's output device, which keeps only 18 mV at ff_hot code 0. Three recorded sizings of the amplifier (doc/failures.md) fit tt and ss_cold but not ff_hot, and the one tried in the drawn core lengthened the layout's rails until CKV coupled onto the buffer's tail, so it was reverted. An NMOS-input amplifier is the fix and goes into the pair's VCO.
+   * - N4
+     - Gate area in the V-to-I's folds and NMOS turn-around put poles near the 1 MHz test tone, on one path only, so IOP and IFF differed at the tone.
+     - erodes margin
+     - The turn-around at a sixteenth of its gate area (same W/L), and an AC bench of IOP and IFF from 10 kHz to 10 MHz with the rows iff_match_100k, iff_phase_100k and iff_phase_1m.
+     - v2i_ac at every corner; noise_path rechecked
+     - Mended. IFF and IOP agree within 0.0015% and 0.19 deg at 100 kHz and within 2.12 deg at 1 MHz at every corner, where IOP lags the input by 23.3 deg at tt. noise_path still reads -64.55 dBc at tt (pending, path_noise).
+   * - N5
+     - The replica loop's phase margin and the stage gain were shown at code 16 only.
+     - erodes margin
+     - vco_loop runs the searched code and codes 0 and 31 through the trim sources, and the rows judge the least figure.
+     - vco_loop, vco_stability and stage_gain at every corner
+     - Mended. The least phase margin over the three codes is 54.0, 50.0 and 59.8 deg (code 31 at every corner) and the least stage gain 5.20, 5.52 and 3.84. At ff_hot code 0 the loop's DC gain falls to 13.7 dB with 79.3 deg of margin.
+   * - N6
+     - Several resistor comments stated values that the kit does not give, and the buffer's AC-coupling corner was questioned.
+     - minor
+     - Comments give the kit's values.
+     - none needed
+     - Mended in circuits/. The kit's AC run puts the coupling corner at 174 MHz at tt and 155 MHz at ss_cold (XRF 100.5 kOhm, XCC 102 fF, inverter gain 12, design run of 088696a), as the comment already said, so the 100 MHz of the finding was not reproduced.
+   * - M1
+     - The ring-noise estimate took VBP's noise with the path's noise on IV, and the documented VBP figure explained only part of the ring term.
+     - erodes margin
+     - The swing noise is summed from .noise's per-device contributions of the real circuit, split into the replica loop's own sources and the shared ones (IREF and NB, VL, the base-current diode, the amplifier's tail reference), and the model prints the ring term alone with each part.
+     - the model bench at every corner
+     - Mended. At 1 MHz the stage's own devices carry 26.6, 47.0 and 22.9% of the ring's noise at tt, ss_cold and ff_hot, the replica's loads and amplifier 41.6, 34.0 and 43.8%, and the shared sources 31.8, 18.9 and 33.4%, mostly VL's reference. The ring term alone gives 58.1, 56.1 and 57.1 dB, 67.3, 67.1 and 65.9 dB with only the shared sources and 58.6, 56.5 and 57.8 dB with only the rest (doc/error_budget.md).
+   * - M2
+     - One seed and one record leave about +/-0.6 dB of scatter on a flicker-dominated term.
+     - minor
+     - Margin kept in the SNDR budget; the seed stays fixed.
+     - none needed
+     - Not mended; the rows read one fixed seed.
+   * - M3
+     - The quantizer-offset deck drove VREF through 1 kOhm and 1 pF, where the real node is about 22 kOhm and 2 pF.
+     - minor
+     - VREF comes from the charge pump's own divider and capacitor, and VINT ramps by 1 mV a clock period through it.
+     - the model bench
+     - Mended. VREF reaches the quantizer only through the pump's divider and capacitor, and the deck waits at VDDA/2 while EN clamps VINT to VREF, since a first version pulled VREF down and stopped on a mismatch sample (doc/failures.md). The offset reads -0.42, -0.36 and -0.31 mV.
+   * - M4
+     - The peak formula (SNR + abs(HD2))/2 - 3 dB leaves HD3 out.
+     - minor
+     - The model prints HD3's SNDR alone beside the other terms, and the error budget carries it.
+     - the model's printed terms
+     - Mended. HD3 alone gives 61.1, 69.7 and 66.6 dB at 100 mV, below HD2's 53.8, 36.7 and 56.0 dB at every corner.
+
+Review of the repairs
+---------------------
+
+The repairs above changed the CKV buffer's bias (its tail copies the summing master), drew the DAC's fixed parts and the master as wide devices 10% narrow, and moved the logic's drift check to half a step plus 1 count. A reviewer who had only the specification and a description of those three changes worked cases through them by hand, without simulation. Its findings and what covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 24 16 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - Q1
+     - The check's count of both CKV edges can differ by 2 counts between two windows at one frequency when CKV's duty is not 50%, so with the held code's residual near half a step (for example 253.5 MHz held with a 13-count step) a check with no drift can raise recal.
+     - erodes margin
+     - Half a step plus 2 counts, or a rounded-up half step plus 2.
+     - cal_bench with a 45/55 CKV duty and the held code near half a step
+     - Not mended. At 2 counts a 0.7 step drift went undetected on the current curves (doc/failures.md), which leaves the centre beyond 2%, while a false request costs one calibration of 686 cycles. cal_bench's CKV has a 50% duty, so the case is not tested yet.
+   * - Q2
+     - A check that fires again after a new calibration could loop for ever.
+     - blocks a row if so
+     - A retry limit and a failure flag.
+     - none
+     - Not applicable. recal is a flag held until the next start, and the logic never starts a calibration by itself.
+   * - Q3
+     - A 9-bit counter wraps at the search's fast codes (code 24 near 290 MHz at tt reads 578).
+     - blocks a row if so
+     - 10-bit counters.
+     - cal_bench
+     - Covered. Each edge counter has 10 bits (D6).
+   * - Q4
+     - The counter's timing must close at the fastest code the search visits, not at 250 MHz.
+     - erodes margin
+     - Constrain CKV at the highest visited frequency.
+     - cal_flow
+     - Covered. CKV is constrained at 400 MHz in the slow and fast libraries with a 5% derate (0.121 ns of setup slack at the slow library).
+   * - Q5
+     - Counts taken right after enable or a code change read the ring before it settles.
+     - blocks a row if so
+     - A settling gap before each window.
+     - cal_bench
+     - Covered. Every window follows 13 cycles of settling (SETTLE), and the bias chain and replica loop run while EN is low.
+   * - Q6
+     - The step in frequency (3.0 to 3.2% near the searched codes) is larger than in current (2.56%), so half a step uses most of the 2% limit.
+     - erodes margin
+     - A unit of about 2% of the centre current, with the fixed part and master rescaled.
+     - trim at every corner and on eight mismatch samples
+     - Known (C3, D5 and the pair's P4). centre_trimmed reads -0.31 / +1.17 / +1.46% and -0.87 to -0.14% over the samples (sign-off run). Not mended in this cut.
+   * - Q7
+     - The narrowing corrects the kit's width binning only in part (a unit copies 4.8%, 8.9% and 0.8% less at tt, ss_cold and ff_hot), and a wide device drawn differently from the schematic would fall in another bin.
+     - erodes margin
+     - Repeated unit instances, or drawn widths that extract as the schematic's.
+     - LVS and the trim bench on the extracted core
+     - Covered for the drawing. The extraction holds W = 12.94, 16.31 and 11.25 um as in the schematic and LVS matches. The corner-dependent residual is in the measured step and span at every corner.
+   * - Q8
+     - The corner that needs the highest code (hot with a low supply, or the passive crossings) was not run with the new DAC.
+     - erodes margin
+     - Run that crossing.
+     - make crossings
+     - Open (pending, crossing_passives). The passives-high hot crossing was run again on 088696a and tops out at 235.6 MHz at code 31.
+   * - Q9
+     - The buffer's tail follows IV but not the trim code, so its speed margin is smallest at code 31 at ff_hot.
+     - erodes margin
+     - Size the tail for the top code at ff_hot.
+     - trim at ff_hot, which times code 31 through CKV
+     - Covered in part. CKV toggles at code 31 at every corner (381.6 MHz at ff_hot, trim), but no bench compares CKV's edge count with the ring's at that code.
+   * - Q10
+     - The tail carries the input signal, so the buffer's delay moves with it (about -76 dB in band by hand), and the tail's comment gave its current at code 16.
+     - minor
+     - None needed.
+     - none
+     - Not mended; the estimate is far below the other terms.
+   * - Q11
+     - A check holds the input for about 100 cycles after done.
+     - minor
+     - Benches start after the check.
+     - none
+     - Not applicable to the converter benches, which search on their own and do not run the logic.
+   * - Q12
+     - The two codes that bracket the target are not always the last two measured.
+     - minor
+     - Keep each code's count from the trial that measured it.
+     - cal_bench and tests/test_search.py
+     - Covered. The logic keeps the chosen code's count from its own trial, and cal_bench checks the chosen code against each curve's best code.
