@@ -155,6 +155,6 @@ doc/crossings.md has each block's shortest bench at the crossings of supply, tem
 
 doc/cpu_table.md lists every bench's runs and CPU minutes in the sign-off run of 05f8a5f, read from the runs' own logs by scripts/cpu_table.py. That whole CI run on a clean clone took 54 min 3 s of wall time and 240 CPU minutes on this eight-core machine, but a second CI run that had been stopped too late ran beside it for its first 27 minutes, so twice as many simulations shared the cores. The run before it, of b0d7718 (the same circuits, without the two bench fixes that followed), had the machine to itself apart from two simulations in its first ten minutes and took 35 min 36 s and 202 CPU minutes. The target for the single-ended converter is 45 minutes, and the plan allows 60 with the pair.
 
-The converter runs are most of it. With eight running at once, an adc_sine run (the search on the VCO alone, then 2.54 us of the converter) took 6.8 CPU minutes on average and 7.3 at most in the run of b0d7718, and an adc_dc run, which adds the tuning points and the pump table for the agreement row's model (about 3.9 minutes), 9.5 and 10.1. In the shared run of 05f8a5f the same runs took 8.2 and 9.9, and 14.1 and 14.3. The CI before this cut took 110 minutes and 659 CPU minutes. Three levers were taken: the DAC's fixed parts and the summing master drawn as wide devices (729 devices and 2133 capacitors in the extraction, against 1409 and 3105), the trim search on the VCO alone ahead of the converter deck, and the model's density at the DC inputs taken in the adc_dc run from the block runs it needs, so the agreement bench went. Two others were timed and left out. Bypassing idle devices cut 28% of a transient but ran the ring 0.64% fast over a whole record, and a 100 ps step cut 24% but slowed the ring by 0.26% (doc/failures.md). On 102 ns of the converter deck at tt, timed on one thread beside other runs, the extracted core with the wide devices took 50 s, 14 s of it parsing and 36 s the transient, where the plan's timing gave 85 s with every unit drawn.
+The converter runs are most of it. With eight running at once, an adc_sine run (the search on the VCO alone, then 2.54 us of the converter) took 6.8 CPU minutes on average and 7.3 at most in the run of b0d7718, and an adc_dc run, which adds the tuning points and the pump table for the agreement row's model (about 3.9 minutes), 9.5 and 10.1. In the shared run of 05f8a5f the same runs took 8.2 and 9.9, and 14.1 and 14.3. The CI before this cut took 110 minutes and 659 CPU minutes. Three levers were taken: the DAC's fixed parts and the summing master drawn as wide devices (729 devices and 2133 capacitors in the extraction, against 1409 and 3105), the trim search on the VCO alone ahead of the converter deck, and the model's density at the DC inputs taken in the adc_dc run from the block runs it needs, so the agreement bench went. Two others were timed and left out. Bypassing idle devices cut 28% of a transient but ran the ring 0.64% fast over a whole record, and a 100 ps step cut 24% but slowed the ring by 0.26% (doc/failures.md). On 102 ns of the converter deck at tt, timed on one thread beside other runs (a scratch run on the extracted netlist of abff6ea), the extracted core with the wide devices took 50 s, 14 s of it parsing and 36 s the transient, where the plan's timing gave 85 s with every unit drawn.
 
 The model bench takes 4.4 to 4.6 CPU minutes at the corners and 4.7 to 5.2 on the mismatch samples (run of b0d7718), most of it the trim search and the seven tuning runs, and its fault three runs of about 4.3 minutes. cal_bench takes well under a minute and cal_flow 6.4 to 6.6 CPU minutes.
