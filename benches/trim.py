@@ -36,8 +36,8 @@ DECK = """vco trim search
 """
 
 # Each end stops once its third rise after 16 ns is certain, for code 0 down
-# to 83 MHz and code 31 down to 188 MHz.
-SPAN_STOP = {0: "52n", 31: "32n"}
+# to 62 MHz and code 31 down to 188 MHz.
+SPAN_STOP = {0: "66n", 31: "32n"}
 
 SPAN_TRIAL = """{alters}
 tran 50p {stop}

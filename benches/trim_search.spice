@@ -43,8 +43,9 @@ dowhile step < steps
     alter vtrim4 dc = $&level
 
     * two periods from the first rise after 16 ns; the stop allows 3.3
-    * periods at a floor 10% under the slowest corner's curve
-    let stop = 16e-9 + 3.3 / (90e6 + 6e6 * trial)
+    * periods at a floor 10% under the slowest curve met so far (ss, 1.62 V,
+    * 85 C, resistors and capacitors high)
+    let stop = 16e-9 + 3.3 / (60e6 + 4.5e6 * trial)
     tran 50p $&stop
     let above = v(ckv) - v(half)
     meas tran vco_period trig above val=0 rise=1 td=16n targ above val=0 rise=3 td=16n

@@ -74,7 +74,7 @@ def test_search_runs_each_code_once(tmp_path):
 
 def test_search_of_a_vco_below_the_trials_floor_fails(tmp_path):
     # each trial stops 3.3 periods of its floor after 16 ns, so a slower VCO reads no period
-    curve = {code: 150e6 + 2e6 * code for code in range(32)}
+    curve = {code: 50e6 + 2e6 * code for code in range(32)}
     with pytest.raises(MeasurementError):
         run_search(tmp_path, curve)
 

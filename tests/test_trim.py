@@ -24,6 +24,6 @@ def test_span_trial_sets_its_code(code, level):
 
 
 def test_span_trials_end_after_the_third_rise():
-    # code 0 at 100 MHz and code 31 at 200 MHz still give three rises after 16 ns
+    # code 0 at 62 MHz and code 31 at 200 MHz still give three rises after 16 ns
     stops = {code: float(stop.rstrip("n")) for code, stop in trim.SPAN_STOP.items()}
-    assert stops[0] >= 16 + 3 / 0.1 and stops[31] >= 16 + 3 / 0.2
+    assert stops[0] >= 16 + 3 / 0.062 and stops[31] >= 16 + 3 / 0.2
