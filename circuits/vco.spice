@@ -109,9 +109,15 @@ XMENP enb EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 XMENN enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * swing reference, VL = VDDA - VSW
-XMWN vl NB swn VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two NB units, 20 uA
-XRWN swn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=14.6
-XRW VDDA vl VSS sky130_fd_pr__res_high_po w=0.35 l=36.5 $ 37k: VSW = 0.75 V, 0.2 V above the largest lvt |VTP|
+* The ring runs about as VSW^-2, so VSW is an NMOS's VGS times a resistor ratio
+* rather than R IREF, which moved it 14 % with the resistor corner. XMWN copies
+* XMWB's VGS onto XRWN, since XMWA and XMWN run at one density and source level.
+XMWP swg pl VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA from the tail reference
+XMWA swg swg swd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMWB swd swd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 0.51 V at tt, falling 0.5 mV/K
+XMWN vl swg swn VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ twice XMWA, 20 uA
+XRWN swn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24.8
+XRW VDDA vl VSS sky130_fd_pr__res_high_po w=0.35 l=36.5 $ VSW 0.74 V at tt, 0.81 V at ss_cold and 0.68 V at ff_hot
 XCW VDDA vl sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds VL to VDDA at the ring frequency
 
 * amplifier tail reference

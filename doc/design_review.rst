@@ -50,7 +50,7 @@ The table keeps the case, its severity, the fix, the test or run that covers it,
      - blocks a row
      - Count both CKV edges; centre the untrimmed ring near 225 MHz at tt.
      - trim (prints the code, the local step and the span); cal_bench case
-     - Run (sign-off run of c2c40db, extracted VCO): trim finds codes 18, 15 and 14 at tt, ss_cold and ff_hot with local steps of 3.21, 3.40 and 3.16%, and codes 16 to 21 with steps of 3.10 to 3.48% in the eight mismatch samples. At the passive crossing with resistors and capacitors low and cold the code is 1 and the step 4.19% (doc/crossings.md, make crossings on a25081f, extracted VCO, pending). cal_bench, on the code sweep of the extracted VCO: the ff_hot curve moved half a step up and down still gives its best code, 0.40% and 0.39% off.
+     - Run (sign-off run of c2c40db, extracted VCO): trim finds codes 18, 15 and 14 at tt, ss_cold and ff_hot with local steps of 3.21, 3.40 and 3.16%, and codes 16 to 21 with steps of 3.10 to 3.48% in the eight mismatch samples. With VSW from an NMOS's VGS and a resistor ratio, every crossing lands at code 13 or above, with steps of 2.2 to 3.8% (trim_corners and doc/crossings.md, design runs, extracted VCO). cal_bench, on the code sweep of the extracted VCO: the ff_hot curve moved half a step up and down still gives its best code, 0.40% and 0.39% off.
    * - D6
      - A 9-bit Gray counter at 500 MHz misses timing in the slow library.
      - blocks a row
@@ -396,7 +396,7 @@ The repairs above changed the CKV buffer's bias (its tail copies the summing mas
      - erodes margin
      - Run that crossing.
      - make crossings
-     - Open (pending, crossing_passives). The passives-high hot crossing was run again on 088696a and tops out at 235.6 MHz at code 31.
+     - Covered. trim_corners runs the ten crossings of supply and temperature in CI, and the passive crossings trim within 1.7% (doc/crossings.md).
    * - Q9
      - The buffer's tail follows IV but not the trim code, so its speed margin is smallest at code 31 at ff_hot.
      - erodes margin
@@ -421,3 +421,25 @@ The repairs above changed the CKV buffer's bias (its tail copies the summing mas
      - Keep each code's count from the trial that measured it.
      - cal_bench and tests/test_search.py
      - Covered. The logic keeps the chosen code's count from its own trial, and cal_bench checks the chosen code against each curve's best code.
+
+Review of the swing reference
+-----------------------------
+
+VSW was then taken from an NMOS's VGS times a resistor ratio instead of R IREF. A reviewer with only the specification and that change to the plan worked cases through it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 24 16 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - S1
+     - ss_hot trimmed 7.15% low at code 31.
+     - blocks a row
+     - VSW = NMOS VGS times R_a/R_b.
+     - trim_corners; tuning; vco_loop at crossings
+     - Met within 1.7%. Review found ss_cold HD2, steps (Q6), XMWP headroom, amplifier tail; none mended.

@@ -881,7 +881,8 @@ def check_overlaps(shapes, space, layer):
 
 # NB's strap sits between the quiet supplies: beside EN's it took 25 fF, and the enable
 # edge kicked NB by 28 mV, which then took microseconds to leave through IREF's master
-STACK_NETS = ["VDDD", "EN", "enb", "VSS", "NB", "VDDA", "IV", "ivg", "bd", "vl", "pl", "xs", "am", "vbp",
+STACK_NETS = ["VDDD", "EN", "enb", "VSS", "NB", "VDDA", "IV", "ivg", "bd", "vl", "swg", "swd", "pl", "xs",
+              "am", "vbp",
               "vrep", "t1", "t2", "t3", "trep", "CKV"]
 
 
@@ -916,7 +917,7 @@ def draw_stack(layout, top, circuits, x0, y_base, bank, row_b_left):
     columns = [
         {"name": "amplifier", "caps": ["XCW", "XCP"],
          "C": [group("XMAD", "XMAO", style="pair", fingers=2)],
-         "D": [group("XMPL"), group("XMAT", fingers=2),
+         "D": [group("XMPL"), group("XMWP"), group("XMAT", fingers=2),
                group("XMAP", "XMAN", style="pair", fingers=2)]},
         {"name": "replica", "cascode": group("XRK", fingers=CASCODE_FINGERS),
          "C": [group("XRE"), group("XRA", fingers=4)],
@@ -932,7 +933,7 @@ def draw_stack(layout, top, circuits, x0, y_base, bank, row_b_left):
          "D": [group("XMXPA", "XMXPM", style="twin"), group("XMXPB", "XMXPO", style="twin")],
          "VDDD": [group("XMENP"), group("XMI2P"), group("XMI1P")]},
     ]
-    row_b = [group("XMWN"), group("XMPN"), group("XMXT"), group("XMBN")]
+    row_b = [group("XMWB"), group("XMWA"), group("XMWN"), group("XMPN"), group("XMXT"), group("XMBN")]
     strips = [group(name) for name in ("XMBO1", "XMBD", "XMBO2", "XMBO3")]
     # each source sits on its degeneration resistor, and XRW hangs from XMWN's drain
     degeneration = {}
@@ -958,7 +959,7 @@ def draw_stack(layout, top, circuits, x0, y_base, bank, row_b_left):
 
     k0 = Channel(["VSS", "VDDA"], y_bottom=y_base)
     res_top = resistors_below(row_b, k0.top)
-    k1 = Channel(["VSS", "bd", "vl", "pl", "xs"], y_top=res_top - 700)
+    k1 = Channel(["VSS", "bd", "vl", "swg", "swd", "pl", "xs"], y_top=res_top - 700)
     assert k1.bottom > k0.top + 400
     y_b = res_top + RES_HEAD + RES_CLEAR
     cascaded = [column for column in columns if "cascode" in column]
@@ -971,7 +972,8 @@ def draw_stack(layout, top, circuits, x0, y_base, bank, row_b_left):
     commons = [stack.nets(column["C"][0].names[-1])[0] for column in cascaded]
     # a free slot above each tail, as the tails' met4 links to the array sit on these rails
     tails = [slot for net in sources for slot in (net, None)]
-    k2 = Channel(["NB", "ivg"] + drains + tails + ["xs", "CKV", "xi", "xo", "xm", "xb", "xa", "vbp", "am",
+    k2 = Channel(["NB", "ivg", "swg", "swd"] + drains + tails + ["xs", "CKV", "xi", "xo", "xm", "xb", "xa",
+                                                          "vbp", "am",
                                             "vrep", "enb", "VDDA", "VSS", commons,
                                             [s["n"] for s in stages], [s["p"] for s in stages]],
                  y_bottom=y_b + max(g.w for g in row_b) + PAD_GAP + PAD_H + 400)
@@ -991,7 +993,7 @@ def draw_stack(layout, top, circuits, x0, y_base, bank, row_b_left):
     y_d = k3.top + 400 + PAD_H + PAD_GAP
     row_d = [g for column in columns for g in column["D"] + column.get("VDDD", [])]
     d_top = y_d + max(g.w for g in row_d)
-    k4 = Channel(["VDDA", "VDDD", [s["n"] for s in stages], [s["p"] for s in stages], "vrep", "at",
+    k4 = Channel(["VDDA", "VDDD", [s["n"] for s in stages], [s["p"] for s in stages], "vrep", "at", "swg",
                   "am", "vbp", "pl", "xa", "xb", "xm", "xo", "xi", "CKV", "enb", "vl", "xin"],
                  y_bottom=d_top + 180 + 600)
     y_e = k4.top + CAP_CLEAR + 600

@@ -128,20 +128,24 @@ X1 vrep vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 X2 xrt_d4 IV net_1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=2
 X3 net_1_2 net_1_3 VSS sky130_fd_pr__res_high_po_0p35 l=22.5
 X4 net_1_3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=22.5
-X5 vl NB swn VSS sky130_fd_pr__nfet_01v8 w=16 l=8
+X5 vl swg swn VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=4
 X6 vbp vl at VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=1
 X7 IV bd sbo1 VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=4
 X8 bd bd sbd VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=4
 X9 pl NB spn VSS sky130_fd_pr__nfet_01v8 w=8 l=8
 X10 o1n vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 X11 VDDA vl sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+X12 swg pl VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=4
+X13 swg swg swd VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4
+X14 swd swd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=4
 C1 vl VSS 1f
 .ends vco
 """)
     groups = blocks.swing_groups(blocks.subckt_devices(netlist, "vco"))
     assert groups == {"x1": "replica", "x2": "replica", "x3": "replica", "x4": "replica",
                       "x5": "vl_reference", "x6": "replica", "x8": "base_diode",
-                      "x9": "tail_reference"}
+                      "x9": "tail_reference", "x12": "vl_reference", "x13": "vl_reference",
+                      "x14": "vl_reference"}
 
 
 # Distortion

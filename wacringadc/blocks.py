@@ -508,7 +508,7 @@ def read_raw(path):
 # the extraction (a DAC unit's inner nodes), so a device there takes the group
 # of the device it shares that net with.
 REPLICA_NETS = {"vrep", "crep", "mrep", "trep", "am", "at"}
-SHARED_NETS = (("vl_reference", {"vl", "swn"}), ("tail_reference", {"pl", "spn"}),
+SHARED_NETS = (("vl_reference", {"vl", "swn", "swg", "swd"}), ("tail_reference", {"pl", "spn"}),
                ("base_diode", {"bd", "sbd", "sbn"}))
 PATH_NETS = {"iv"}
 

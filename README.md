@@ -67,4 +67,4 @@ input_gain, no_slip_warm, headroom, ring_headroom, resistor_noise, stage_gain, t
 
 The test command is `python3 -m pytest -q` (also `make test`). It needs Python 3.11 with numpy, scipy, matplotlib and pytest, and .ci/run installs them. The layout script runs under $PYTHON_EXE, a Python with KLayout's module; .ci/run installs the module from PyPI where that Python lacks it.
 
-The project needs `signoff`, the sign-off tool installed on the design machine, together with ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts under $FLOW_HOME, and the SKY130 PDK under $PDK_ROOT. The flow's `make lvs` fails as installed, so flow/cal_flow.py stops before it. `signoff run signoff/wacringadc.toml` runs every bench at the corners and mismatch samples that signoff/wacringadc.limits.toml names and judges each row, and `signoff run signoff/vco.toml` checks the drawn VCO core. `signoff run signoff/trim_corners.toml` runs the trim bench on the extracted core at ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), a crossing that the three corners leave out. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which is the state of this cut.
+The project needs `signoff`, the sign-off tool installed on the design machine, together with ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts under $FLOW_HOME, and the SKY130 PDK under $PDK_ROOT. The flow's `make lvs` fails as installed, so flow/cal_flow.py stops before it. `signoff run signoff/wacringadc.toml` runs every bench at the corners and mismatch samples that signoff/wacringadc.limits.toml names and judges each row, and `signoff run signoff/vco.toml` checks the drawn VCO core. `signoff run signoff/trim_corners.toml` runs the trim bench on the extracted core at the ten crossings of 1.62 and 1.98 V with -40 and 85 C that the three corners leave out, each process with its own resistors and capacitors. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which is the state of this cut.

@@ -1,6 +1,6 @@
 # Crossings
 
-CI judges the converter at tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The specification's ranges allow other combinations, so each block's shortest bench was run once at the crossings below with `make crossings` (review/crossings.toml, outside CI). The VCO is the extracted core, the other blocks are schematics. These are the results of one run, made with the circuits and layout of commit a25081f (the layout drawn by `make layout` and extracted by signoff). An earlier run on the layout of 43b6e13, before NB's strap was moved and the CKV buffer's tail was shortened, is replaced by it; the other blocks' figures did not change and the VCO's moved by a few MHz.
+CI judges the converter at tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The specification's ranges allow other combinations, so each block's shortest bench was run once at the crossings below with `make crossings` (review/crossings.toml, outside CI). The VCO is the extracted core, the other blocks are schematics. The other blocks' figures come from one run on the circuits of commit a25081f. The VCO's benches were run again after its swing reference changed, and its section says on which circuits.
 
 | corner | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -14,18 +14,20 @@ CI judges the converter at tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacit
 
 ## VCO
 
+The VCO's three benches were run again at these crossings on the circuits and layout with the swing reference of an NMOS's VGS and a resistor ratio (vco_start, trim and vco_loop, extracted VCO, uncommitted work tree on b9dc3b1 with R_b at 24.8 um). The loop columns give the least over the searched code and codes 0 and 31.
+
 | corner | code 16 (MHz) | start-up (ns) | trim code | trimmed error | local step | code 0 to 31 (MHz) | loop gain (dB) | phase margin | stage gain |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 230.3 | 6.3 | 18 | -1.50% | 3.21% | 111 to 344 | 37.7 | 56.2 deg | 6.0 |
-| ss_low_hot | 215.3 | 8.0 | 21 | -0.62% | 2.58% | 104 to 311 | 38.1 | 52.2 deg | 5.4 |
-| ff_low_hot | 197.8 | 10.8 | 25 | -0.12% | 2.51% | 151 to 287 | 17.0 | 74.3 deg | 4.5 |
-| ff_high_cold | 243.6 | 8.4 | 17 | +0.72% | 3.77% | 128 to 379 | 37.1 | 59.8 deg | 6.2 |
-| ss_passives_low_cold | 395.3 | 5.8 | 1 | -0.03% | 4.19% | 240 to 521 | 43.9 | 46.6 deg | 4.3 |
-| ss_passives_low_hot | 283.5 | 7.6 | 12 | +1.28% | 2.97% | 156 to 383 | 39.6 | 51.3 deg | 4.2 |
-| ff_passives_high_cold | 173.9 | 9.5 | 29 | -1.27% | 2.97% | 178 to 261 | 32.9 | 68.3 deg | 5.7 |
-| ff_passives_high_hot | 181.9 | 15.8 | 31 | **-5.71%** | 1.78% | 147 to 236 | **3.3** | 121.9 deg | 4.4 |
+| tt | 221.3 | 6.5 | 20 | +1.01% | 3.12% | 111 to 332 | 32.8 | 53.9 deg | 5.3 |
+| ss_low_hot | 220.0 | 13.2 | 21 | +0.50% | 2.45% | 109 to 310 | 35.0 | 51.5 deg | 4.7 |
+| ff_low_hot | 237.9 | 15.0 | 18 | +0.31% | 2.73% | 143 to 338 | 10.8 | 61.5 deg | 3.9 |
+| ff_high_cold | 213.4 | 9.2 | 21 | -0.19% | 3.39% | 145 to 337 | 29.9 | 57.7 deg | 4.5 |
+| ss_passives_low_cold | 280.7 | 13.4 | 13 | +1.66% | 3.51% | 124 to 391 | 38.5 | 44.9 deg | 5.6 |
+| ss_passives_low_hot | 244.4 | 12.1 | 17 | +0.47% | 2.63% | 123 to 338 | 35.6 | 49.4 deg | 4.6 |
+| ff_passives_high_cold | 191.6 | 9.9 | 24 | -1.23% | 3.01% | 142 to 303 | 29.0 | 60.2 deg | 4.4 |
+| ff_passives_high_hot | 219.7 | 10.8 | 21 | +0.41% | 2.46% | 137 to 316 | 9.2 | 63.7 deg | 3.9 |
 
-The VCO misses at the passive crossings. With resistors and capacitors high at 85 C the DAC tops out at 236 MHz, so centre_trimmed misses by 5.7%, and the replica loop's DC gain falls to 3.3 dB because the swing amplifier runs out of output range: VSW is R IREF, so high resistors widen the swing while the fast, hot loads want VBP close to VDDA. The same crossing cold trims to code 29 with two codes left. With resistors and capacitors low at -40 C the ring runs at 395 MHz at code 16, the search lands at code 1 and the local step is 4.19%, so half a step alone is 2.1%, beyond the 2% budget, although this run found a code 0.03% off. The plan's remedy, a fine trim of VSW below the coarse DAC, covers the step but not the range. Both crossings stand in the pending list (crossing_passives). ff_low_hot also shows the replica loop's gain down to 17 dB, still regulating.
+The trimmed centre holds at every crossing, the passive ones too, because VSW no longer follows the resistor corner. The search lands at codes 13 to 24. With resistors and capacitors low and cold, the replica loop keeps 47.3 deg at the searched code 13 and 44.9 deg at code 31, which that corner's search never visits. The loop's DC gain falls to 10.8 and 9.2 dB at the fast hot crossings, at code 0, where the swing amplifier's tail has the least room, and it still regulates there. signoff/trim_corners.toml holds the trim to its 2% row at the ten crossings of supply and temperature with each process's own resistors and capacitors, in CI.
 
 ## Other blocks
 
@@ -40,4 +42,4 @@ The VCO misses at the passive crossings. With resistors and capacitors high at 8
 | ff_passives_high_cold | 103 | 96.9 | 0.572 | 0 / 0 | 0.171 | 9.3 | 1.128 | -0.035 | 530 |
 | ff_passives_high_hot | 120 | 89.0 | 0.570 | 0 / 0 | 0.192 | 8.0 | 1.128 | -0.039 | 525 |
 
-The V-to-I, divider, quantizer and charge pump hold their figures at every crossing. Gm follows 1/Rdeg from 89 to 126 uA/V, which with the VCO's own spread is why the input_gain row is pending at ss_cold.
+The V-to-I, divider, quantizer and charge pump hold their figures at every crossing. Gm follows 1/Rdeg from 89 to 126 uA/V, so the converter's gain moves with the resistor corner.

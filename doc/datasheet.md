@@ -10,7 +10,7 @@ The input is a degenerated lvt NMOS pair (Rdeg 14.1 kOhm of res_high_po) whose t
 
 The ring's tails are the 5-bit trim DAC. Each tail is a fixed part of 23 units' worth plus 1, 2, 4, 8 and 16 switched units of one unit cell (nfet_01v8_lvt W=1.25 L=2 over 46.7 kOhm), mirrored from a master of 58 units' worth, so a step is about 1/39 of the tail and code 16 is mid-scale. The switched units of the four DACs (three stages and the replica) are interleaved in one common-centroid array with a ring of dummies. The fixed parts and the master carry no step, so each is drawn as a few wide devices at the units' current density and degeneration, 10% narrower than their unit count, because the kit bins the lvt device by width and a lone unit copies less than its share of a wide one (doc/failures.md). Each DAC drives its stage through a cascode whose gate is the summing node IV, which sits 0.15 V above the units' gates, so the array's long drain rails stay off the pairs' common source.
 
-The loads are symmetric pfet_01v8_lvt loads: a small diode half and a larger bias device whose gate VBP comes from a replica. The replica is one side of a stage at full current, and a PMOS-input amplifier holds its low level at VL = VDDA - VSW, where VSW = R IREF is about 0.75 V. The swing is therefore held at every current and code, and the frequency follows the tail current. A MIM capacitor across each stage's outputs sets the centre, and a differential-to-CMOS buffer with an AC-coupled, self-biased first inverter drives CKV. EN steers the tails between their pairs and a dump path, so the bias chain and the replica loop run whether EN is high or low.
+The loads are symmetric pfet_01v8_lvt loads: a small diode half and a larger bias device whose gate VBP comes from a replica. The replica is one side of a stage at full current, and a PMOS-input amplifier holds its low level at VL = VDDA - VSW. The swing is therefore held at every current and code, and the frequency follows the tail current. The ring runs about as VSW^-2, so VSW is set by an lvt NMOS's VGS times the ratio of two res_high_po resistors rather than by a resistor alone. It reads about 0.74 V at tt, does not follow the resistor corner, and falls about 0.6 mV/K, which offsets most of the ring's own slowing as it warms. A MIM capacitor across each stage's outputs sets the centre, and a differential-to-CMOS buffer with an AC-coupled, self-biased first inverter drives CKV. EN steers the tails between their pairs and a dump path, so the bias chain and the replica loop run whether EN is high or low.
 
 The divider, phase detector, charge pumps (CP1 charging 1.13 times its discharge, CP2 at 12 uA, a 2 pF MIM integrator) and quantizer (lvt preamp on a local reference, StrongARM latch, buffered output stage) follow the plan. While EN is low both pumps are held on their dummies and VINT is clamped to VREF.
 
@@ -149,7 +149,7 @@ The drawn core measures 86,472 um2 (doc/vco_layout.png, made by `layout/vco.py v
 
 ## Corners and crossings
 
-doc/crossings.md has each block's shortest bench at the crossings of supply, temperature, process and passives (`make crossings`), run once on the current circuits and layout (commit a25081f). The V-to-I, divider, quantizer and charge pump hold their figures there. The VCO does not at the passive crossings: with resistors and capacitors high at 85 C its DAC tops out at 236 MHz and trims 5.7% low at code 31, and with them low at -40 C it trims to code 1 with a 4.19% step. Both are listed in signoff/pending.
+doc/crossings.md has each block's shortest bench at the crossings of supply, temperature, process and passives (`make crossings`). The V-to-I, divider, quantizer and charge pump hold their figures there, and the VCO's trim holds its 2% row at every crossing, the passive ones included, landing at codes 13 to 24. signoff/trim_corners.toml runs the trim bench on the extracted core at the ten crossings of 1.62 and 1.98 V with -40 and 85 C that tt, ss_cold and ff_hot leave out, each process with its own resistors and capacitors.
 
 ## Simulation time
 

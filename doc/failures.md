@@ -219,6 +219,20 @@ With the DAC's fixed parts and the summing master drawn as wide devices at the u
 
 The warm-up bench (adc_drift) searches at 27 C and converts 20 K warmer. In the sign-off run of b0d7718 it gave exactly the figures of adc_sine at tt, and its converter log read TEMP = 27. The converter deck set the temperature with `option temp` in its control section and then called `reset`, which parsed the netlist again and restored the header's `.temp 27`. The command bench now writes `.temp 47` into the deck after the header, where the last `.temp` read is the one used. Converting warm, the ring runs 4.7% slow at the code found at 27 C (VCO ratio 2.375 against 2.492), the lag reaches 10.09 ns and the loop slips twice (`signoff sim` design run at tt), so no_slip_warm was never met and stands in the pending list. The ring drifts by about -0.24%/K, more than a trim step in 13 K.
 
+### Trimmed centre below the DAC's reach at ss_hot
+
+At ss, 1.62 V and 85 C with resistors and capacitors high (ss_hot), the extracted VCO ran 68.5 MHz at code 0, 146.4 MHz at code 16 and 232.1 MHz at code 31, so the search ended at code 31 with the centre 7.15% low (trim bench, design run of b9dc3b1). Over the twelve crossings of tt, ss and ff (each with its own resistors and capacitors), 1.62 and 1.98 V and -40 and 85 C, code 16 ran from 146 to 337 MHz, a ratio of 2.3, while the DAC moves the tail from 0.59 to 1.38 of mid-scale. The trim search's trials had also been sized for a slowest curve of 90 + 6 x code MHz, so the bench read no period at ss_hot until they were lengthened to a floor of 60 + 4.5 x code MHz.
+
+The tail current is not the cause. A probe of the schematic ring at code 16 read 88 to 94 uA a stage at eight of the crossings, while the ring's actual swing ran from 0.27 V (ff, 1.98 V, -40 C) to 0.79 V (ss_hot), and frequency times swing stayed within 9%. The swing follows VSW through the load's diode half. With VL from an ideal source, the schematic ring at tt and code 16 ran 352, 301, 229, 173 and 153 MHz at VSW = 0.55, 0.65, 0.75, 0.85 and 0.95 V, about VSW^-2 near the design point, and at a fixed 0.75 V the eight crossings spread only from 197 to 286 MHz. VSW = R IREF carried the resistor corner (+14% and -15%) and res_high_po's temperature coefficient straight into the frequency, about twice over.
+
+The first fix took VSW from one lvt NMOS (W=28, L=4) between VDDA and VL. The trim held within 1.7% at every crossing on the extracted core, but the NMOS's body effect added 40 mV at 1.98 V, so VSW read 0.76 V at ss_cold and 0.73 V at ff_hot against 0.78 and 0.68 V with the resistor. The tuning curve follows VSW as well. The model bench then read the slope 14.5% low at ss_cold, HD2 of -41.9 dBc at ff_hot, and 8 and 7 start-up slips at ss_cold and ff_hot (design runs on the extracted core), so it was dropped.
+
+VSW is now XMWB's VGS times R_a/R_b. XMWA and XMWN run at one density, so XMWN copies XMWB's VGS onto XRWN and sinks VGS/R_b through XRW. The ratio removes the resistor corner, VSW falls about 0.6 mV/K, and it moves about 2 mV between 1.62 and 1.98 V. VSW reads 0.733, 0.803 and 0.669 V at tt, ss_cold and ff_hot with R_b at 25.2 um (probe on the extracted core), close to the resistor's values there. R_b was run at 24.4, 24.8 and 25.2 um. The tuning bench's HD2 read -50.3, -49.1 and -49.1 dBc at tt, -34.3, -35.2 and -35.5 dBc at ss_cold and -50.7, -54.4 and -55.6 dBc at ff_hot, and adc_gain read 225.05 MHz/V at ff_hot with 25.2 um. R_b is 24.8 um. Code 16 then runs from 198.5 MHz (ss_hot) to 268.7 MHz (ff_hot) over the twelve crossings, and the search lands at codes 14 to 25 within -1.24 to +1.45% (trim bench, design runs on the extracted core). The ring now drifts about -0.01%/K at tt, so the warm-up bench converts without a slip (adc_drift, 0 slips, VCO ratio 2.517 at 47 C against 2.521 at 27 C).
+
+What this leaves is HD2 at tt. The old reference read -53.8 dBc on the extracted core and -52.7 dBc on the schematic, and the new one -54.8 dBc on the schematic and -49.1 dBc on the extracted core, although VSW, the ring nodes' wiring (within 0.1 fF) and VL's level over the input (0.1 mV) agree between the two extractions. The curve's slope falls 1.4% over +/-100 mV with the old reference and 2.2% with the new. HD2 at tt sits near the point where the curvature changes sign, and small shifts of the code and the centre move it by several dB. It stands in the pending list with the other corners' HD2, which the pair cancels.
+
+A reviewer with only the specification and the changed plan found four faults, none mended. Each ring's HD2 at ss_cold (-35.2 dBc, tuning) asks the pair's rings to match in curvature within about 12% for -60 dBc in D, where the plan allows 20%, and sndr_mismatch runs only at tt. Local steps up to 3.8% leave half a step plus the count and DAC mismatch above 2% (design review Q6), although every crossing and the eight mismatch samples at tt trim within 1.7% (trim_corners, trim). XMWP keeps 0.35 V across it against 0.29 V of saturation at ss_cold and 1.62 V, so VSW moves 7.4 mV from 1.62 to 1.98 V there (the reviewer's hand run of the reference). The swing amplifier's tail still runs in triode (ring_headroom), and the replica loop keeps 44.9 degrees at code 31 with resistors and capacitors low at -40 C, a code that corner's search never visits (doc/crossings.md).
+
 ### EN phase run read the start-up as the centre
 
 The first run of the EN-phase review (adc_sine with EN 2.5, 5 and 7.5 ns after a clock edge instead of 1 ns) found code 5 and slipped 89 to 92 times, with code 16 read at 345 MHz. The deck moved EN for the trim search too, whose trials time the VCO from 16 ns after the trial starts, so a later EN put the ring's first fast periods into the measurement. The deck now searches with EN at 2 ns and moves EN only for the converting run.
