@@ -249,7 +249,9 @@ let supply = @vdda[dc]
 let level = 0
 foreach trial {codes}
 {alters}
-  tran 50p 48n
+  * 4.3 periods after 16 ns at the search's floor of 60 + 4.5 x code MHz
+  let stop = 16e-9 + 4.3 / (60e6 + 4.5e6 * $trial)
+  tran 50p $&stop
   let above = v(ckv) - v(half)
   meas tran sweep_period trig above val=0 rise=1 td=16n targ above val=0 rise=4 td=16n
   let sweepf = 3 / sweep_period
