@@ -192,7 +192,7 @@ XMK o1p enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * follows IV, and so the ring's frequency.
 XMXA xa o3p xs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times the first cut's area, for matching
 XMXB xb o3n xs VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMXT xs ivg sxt VSS sky130_fd_pr__nfet_01v8_lvt w=11.25 l=2 nf=1 ad=3.263 as=3.263 pd=23.08 ps=23.08 $ ten units at the master's density, 24.6 uA at tt; CKV still toggles at code 31 at ss_cold (352 MHz)
+XMXT xs ivg sxt VSS sky130_fd_pr__nfet_01v8_lvt w=11.25 l=2 nf=1 ad=3.263 as=3.263 pd=23.08 ps=23.08 $ ten units at the master's density, 24.6 uA at tt; at ss_cold CKV drops edges at the top codes, above any code the search visits there
 XRXT sxt VSS VSS sky130_fd_pr__res_high_po w=1.41 l=19.04 $ 4.66k, the unit's 46.7k over 10
 XMXPA xa xa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMXPB xb xb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

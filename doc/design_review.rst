@@ -402,7 +402,7 @@ The repairs above changed the CKV buffer's bias (its tail copies the summing mas
      - erodes margin
      - Size the tail for the top code at ff_hot.
      - trim at ff_hot, which times code 31 through CKV
-     - Covered in part. CKV toggles at code 31 at every corner (381.6 MHz at ff_hot, trim), but no bench compares CKV's edge count with the ring's at that code.
+     - Covered in part. At ss_cold CKV drops edges at code 31 with a clock-buffer input on it, above every code the search visits (run outside CI, datasheet).
    * - Q10
      - The tail carries the input signal, so the buffer's delay moves with it (about -76 dB in band by hand), and the tail's comment gave its current at code 16.
      - minor

@@ -27,7 +27,7 @@ The VCO's three benches were run again at these crossings on the circuits and la
 | ff_passives_high_cold | 191.6 | 9.9 | 24 | -1.23% | 3.01% | 142 to 303 | 29.0 | 60.2 deg | 4.4 |
 | ff_passives_high_hot | 219.7 | 10.8 | 21 | +0.41% | 2.46% | 137 to 316 | 9.2 | 63.7 deg | 3.9 |
 
-The trimmed centre holds at every crossing, the passive ones too, because VSW no longer follows the resistor corner. The search lands at codes 13 to 24. With resistors and capacitors low and cold, the replica loop keeps 47.3 deg at the searched code 13 and 44.9 deg at code 31, which that corner's search never visits. The loop's DC gain falls to 10.8 and 9.2 dB at the fast hot crossings, at code 0, where the swing amplifier's tail has the least room, and it still regulates there. signoff/trim_corners.toml holds the trim to its 2% row at the ten crossings of supply and temperature with each process's own resistors and capacitors, in CI.
+The trimmed centre holds at every crossing, the passive ones too, because VSW no longer follows the resistor corner. The search lands at codes 13 to 24. With resistors and capacitors low and cold, the replica loop keeps 47.3 deg at the searched code 13 and 44.9 deg at code 31, which that corner's search never visits. There CKV follows the ring within 0.1% up to code 16 (282.5 MHz over 100 to 200 ns after EN, with the top level's 8 fF alone and with a clock-buffer input and 20 fF more) and drops edges at code 31 (401 MHz), so the calibration logic, which counts CKV, finds its code there as the search does (a run outside CI on the same circuits). The loop's DC gain falls to 10.8 and 9.2 dB at the fast hot crossings, at code 0, where the swing amplifier's tail has the least room, and it still regulates there. signoff/trim_corners.toml holds the trim to its 2% row at the ten crossings of supply and temperature with each process's own resistors and capacitors, in CI.
 
 ## Other blocks
 

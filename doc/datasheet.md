@@ -25,6 +25,8 @@ The divider, phase detector, charge pumps (CP1 charging 1.13 times its discharge
 | reference | 10 uA sunk into IREF |
 | output | DOUT, one bit a clock period, valid after the clock's rising edge |
 
+IREF alone charges the bias lines through the master's gate load, so the ring starts some time after the supplies and IREF come up and settles later still. In a power-up run with both supplies and the 10 uA into IREF ramped together in 20 ns and EN tied high (the extracted VCO with the schematic bias and V-to-I, code 20 at tt and 19 at ss_cold, a run outside CI on the circuits of this cut), NB reached 90% of its final level 0.57 us after the ramp at tt (0.55 us at ss_cold), CKV's first edge came 0.54 us after it (0.60 us), and the ring stayed within 1% of its final frequency from 1.94 us (2.23 us). The calibration must therefore start, and DOUT be used, no earlier than about 2.5 us after the supplies and IREF are up. A calibration started at once counts a ring that has not started.
+
 The converter finds its trim code at zero input before it converts. In simulation the converter benches make that search themselves on the VCO alone (bias, V-to-I, VCO and divider) before the converter deck runs at the chosen code: successive approximation from code 16, then the nearer of the result and the code above it, at most seven trials, each a transient from its own operating point with the trim sources changed by alter, timed over two periods from the first rise after 16 ns. The calibration logic makes the same choice for the same curve (tests/test_cal.py, tests/test_search.py). The judged window is 200 clock periods after 50 settling periods.
 
 ## Ports
@@ -67,12 +69,12 @@ From the sign-off run of commit 05f8a5f on a clean clone (schematic blocks aroun
 | model_slope (model) | +1.6 / -7.8 / -5.5% from 250 MHz/V | met |
 | model lag margins (model) | low 1.63 / 1.25 / 0.92 ns, high 1.40 / 1.90 / 2.14 ns | met |
 | model_startup (model) | 6 / 0 / 0 slips after cycle 30, VINT from either rail | pending at tt |
-| cal_bench, cal_reset (logic) | 0 failures, 0 unknown outputs (cal_bench on the curves of make curves at 72d809a) | met |
+| cal_bench, cal_reset (logic) | 0 failures, 0 unknown outputs (cal_bench on the curves of make curves with the present swing reference) | met |
 | cal slack and route (logic) | setup 0.121 / 1.792 ns and hold 0.353 / 0.158 ns at the slow / fast library, 0 routing and antenna violations (cal_flow) | met |
 
 The start-up at ss_cold and ff_hot has grown since the sign-off run of c2c40db (6.19 and 9.12 ns): the ring's first two periods there are more than 5% from its final period (3.63 and 4.33 ns against 3.94 ns at ss_cold), and from the third on it is within 5%. The row keeps 5.5 ns of its 20.
 
-Untrimmed, the ring runs at 225.7, 253.0 and 269.2 MHz at code 16 at tt, ss_cold and ff_hot (trim and the decks' search). The trim bench's search picks codes 19, 16 and 14, where the local step is 3.15, 3.10 and 3.02%, and the DAC spans 112.1 to 335.8, 113.3 to 352.3 and 155.5 to 381.6 MHz from code 0 to 31 (trim). The converter decks' own search picks the same codes.
+Untrimmed, the ring runs at 221.3, 227.7 and 268.7 MHz at code 16 at tt, ss_cold and ff_hot (trim and the decks' search). The trim bench's search picks codes 20, 19 and 14, where the local step is 3.12, 2.94 and 3.02%, and the DAC spans 110.9 to 331.6, 91.0 to 331.0 and 155.5 to 380.9 MHz from code 0 to 31 (trim). The span is timed over the ring's first periods, two from the first rise after 16 ns. At ss_cold CKV drops edges at the top codes: 100 to 200 ns after EN, with a clock-buffer input and 20 fF more than the top level's 8 fF on CKV, code 31 reads 253.9 MHz on CKV against 336.1 MHz on the ring, while code 29 and below follow within 0.1% (a run outside CI). The search never goes above code 24 there. The converter decks' own search picks the same codes.
 
 ![Tuning curve](tuning_curve.png)
 
@@ -105,7 +107,7 @@ doc/error_budget.md splits the SNDR into its sources and the window into its ter
 
 ## Calibration logic
 
-The calibration logic (rtl/wacringadc_cal.sv) finds the trim code at zero input. It counts CKV on both edges over windows of 100 clock cycles, so 250 MHz reads 500, runs a successive approximation from code 16 that keeps a trial while its count is at most 500, then measures the code above the result and keeps the nearer of the two. This is the decks' own search, and fed the trim bench's per-code frequencies of the sign-off run of 503dfc0 at tt, ss_cold and ff_hot it picks the same codes 18, 15 and 14 (tests/test_cal.py). Each code change waits 13 cycles, 10 for the VCO and 3 for the synchroniser, and when the lower code wins the logic waits again before done rises, so a calibration takes 686 clock cycles (6.86 us), or 699 when the lower code is kept. The code is then held.
+The calibration logic (rtl/wacringadc_cal.sv) finds the trim code at zero input. It counts CKV on both edges over windows of 100 clock cycles, so 250 MHz reads 500, runs a successive approximation from code 16 that keeps a trial while its count is at most 500, then measures the code above the result and keeps the nearer of the two. This is the decks' own search, and fed the trim bench's per-code frequencies of the sign-off run of 503dfc0 at tt, ss_cold and ff_hot it picks the same codes 18, 15 and 14 (tests/test_cal.py). Each code change waits 13 cycles, 10 for the VCO and 3 for the synchroniser, and when the lower code wins the logic waits again before done rises, so a calibration takes 686 clock cycles (6.86 us), or 699 when the lower code is kept. The code is then held. The held code does not follow temperature or supply. At tt the code found at 27 C and 1.8 V (20) runs +1.3% from 250 MHz, +1.4% at 37 C, +1.6% at 85 C and +0.8% at -40 C, but -0.7% at 1.62 V and +3.2% at 1.98 V (the extracted VCO with its bias and V-to-I at zero input, frequency over 100 to 200 ns after EN, a run outside CI). With the die 20 K warmer than at calibration the converter converts without a slip (adc_drift). A check should follow any change of supply or any large change of temperature, and a new calibration, with the input held at zero, any raised recal.
 
 A check, started by a rising edge of check once done is high, tests whether the held code is still the best one. It raises hold_input, waits 13 cycles, counts one window and raises recal if the count is more than half the step between the chosen code and its neighbour, plus 1 count, away from 500. The input must be held at zero while hold_input is high, because it moves the count by about 0.5 count per mV. A check takes 116 cycles and leaves done high.
 
@@ -128,7 +130,7 @@ A check, started by a rising edge of check once done is high, tests whether the 
 | WINDOW | 100 | two 10-bit CKV counters (rising and falling edges) run, their registered Gray copies are sampled at both ends |
 | DECIDE | 1 | keep or drop the trial bit, choose the next code or the neighbour, finish, or compare a check |
 
-The testbench (tb/wacringadc_cal_tb.sv, run by tb/cal_bench.py) drives a behavioural CKV that follows f(code) from tb/curves.txt, the model bench's code sweep of the extracted VCO at tt, ss_cold and ff_hot (`make curves`). It checks the chosen code against each curve's best code and its residual against 2% (codes 19, 16 and 13, residuals -0.32, +1.06 and -1.45%), the ff_hot curve moved half a step up and down (+0.06 and +0.06%), checks with no drift, with 0.3 of a step (no request) and with 0.7 of a step (a request), a start or check held high (one action only), trim steady for 13 cycles before done, no trial above 400 MHz, and every output known after reset. With the threshold at half a step plus 2 counts, a drift of 0.7 of a step sat about one count above it: a 40-seed scratch sweep of the bench's start phases missed it in 31 of 200 runs, and on the current curves cal_bench missed it once, so the threshold is now half a step plus 1 count (2 counts of margin at 0.7 of a step, 4 at 0.3). The seed sweep has not been run again. The stock OpenROAD flow (flow/cal_flow.py, `make flow`) routes the block on sky130hd in a 161.7 by 161.7 um die with 1437 cells, timed one corner at a time with the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries and a 5% derate. The flow's `make lvs` fails as installed, so the script stops before it.
+The testbench (tb/wacringadc_cal_tb.sv, run by tb/cal_bench.py) drives a behavioural CKV that follows f(code) from tb/curves.txt, the model bench's code sweep of the extracted VCO at tt, ss_cold and ff_hot (`make curves`). It checks the chosen code against each curve's best code and its residual against 2% (codes 20, 19 and 14, residuals +0.99, -0.59 and +1.34% on the curves of make curves with the present swing reference), the ff_hot curve moved half a step up and down (-0.17 and -0.17%), checks with no drift, with 0.3 of a step (no request) and with 0.7 of a step (a request), a start or check held high (one action only), trim steady for 13 cycles before done, no trial above 400 MHz, and every output known after reset. With the threshold at half a step plus 2 counts, a drift of 0.7 of a step sat about one count above it: a 40-seed scratch sweep of the bench's start phases missed it in 31 of 200 runs, and on the current curves cal_bench missed it once, so the threshold is now half a step plus 1 count (2 counts of margin at 0.7 of a step, 4 at 0.3). The seed sweep has not been run again. The stock OpenROAD flow (flow/cal_flow.py, `make flow`) routes the block on sky130hd in a 161.7 by 161.7 um die with 1437 cells, timed one corner at a time with the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries and a 5% derate. The flow's `make lvs` fails as installed, so the script stops before it.
 
 ## Area
 

@@ -233,6 +233,10 @@ What this leaves is HD2 at tt. The old reference read -53.8 dBc on the extracted
 
 A reviewer with only the specification and the changed plan found four faults, none mended. Each ring's HD2 at ss_cold (-35.2 dBc, tuning) asks the pair's rings to match in curvature within about 12% for -60 dBc in D, where the plan allows 20%, and sndr_mismatch runs only at tt. Local steps up to 3.8% leave half a step plus the count and DAC mismatch above 2% (design review Q6), although every crossing and the eight mismatch samples at tt trim within 1.7% (trim_corners, trim). XMWP keeps 0.35 V across it against 0.29 V of saturation at ss_cold and 1.62 V, so VSW moves 7.4 mV from 1.62 to 1.98 V there (the reviewer's hand run of the reference). The swing amplifier's tail still runs in triode (ring_headroom), and the replica loop keeps 44.9 degrees at code 31 with resistors and capacitors low at -40 C, a code that corner's search never visits (doc/crossings.md).
 
+### Documents that ran ahead of the runs
+
+Three statements had no run behind them. The CKV buffer's comment said that CKV toggles at code 31 at ss_cold, taken from the trim bench's span, which times two periods from 16 ns after EN, before CKV stops following. Over 100 to 200 ns, with a clock-buffer input and 20 fF on CKV, code 31 at ss_cold reads 336.1 MHz on the ring and 253.9 MHz on CKV (run outside CI on the present circuits). The datasheet said only that the code is held, with no figure for how the held code moves with temperature and supply. And it gave no wait after power-up, although IREF alone charges NB, so the ring starts about 0.6 us after the supplies and settles within 1% only after about 2 us. Each now has its run, and the datasheet gives the figures on the present circuits.
+
 ### EN phase run read the start-up as the centre
 
 The first run of the EN-phase review (adc_sine with EN 2.5, 5 and 7.5 ns after a clock edge instead of 1 ns) found code 5 and slipped 89 to 92 times, with code 16 read at 345 MHz. The deck moved EN for the trim search too, whose trials time the VCO from 16 ns after the trial starts, so a later EN put the ring's first fast periods into the measurement. The deck now searches with EN at 2 ns and moves EN only for the converting run.
