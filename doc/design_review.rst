@@ -384,7 +384,7 @@ The repairs above changed the CKV buffer's bias (its tail copies the summing mas
      - erodes margin
      - A unit of about 2% of the centre current, with the fixed part and master rescaled.
      - trim at every corner and on eight mismatch samples
-     - Known (C3, D5 and the pair's P4). centre_trimmed reads -0.31 / +1.17 / +1.46% and -0.87 to -0.14% over the samples (sign-off run). Not mended in this cut.
+     - Known (C3, D5 and the pair's P4). centre_trimmed reads +1.01 / -0.47 / +1.24% and -1.48 to +1.46% over the samples (sign-off run of e29e1c8). Not mended in this cut.
    * - Q7
      - The narrowing corrects the kit's width binning only in part (a unit copies 4.8%, 8.9% and 0.8% less at tt, ss_cold and ff_hot), and a wide device drawn differently from the schematic would fall in another bin.
      - erodes margin

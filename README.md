@@ -29,32 +29,33 @@ Each block is a hand-written SPICE subcircuit in circuits/, and circuits/wacring
 
 ## Results
 
-The VCO core is drawn and its rows simulate its extraction; the other blocks are schematics with estimated wire loads. The figures come from the sign-off run of commit 05f8a5f on a clean clone started by .ci/run, which ended SIGNOFF OPEN: every row that failed stands in signoff/pending with its reason. doc/datasheet.md has the figures at every corner, and doc/cpu_table.md the run's CPU minutes.
+The VCO core is drawn and its rows simulate its extraction; the other blocks are schematics with estimated wire loads. The figures come from the sign-off run of commit e29e1c8 on a clean clone started by .ci/run, which ended SIGNOFF OPEN: every row that failed stands in signoff/pending with its reason. doc/datasheet.md has the figures at every corner, and doc/cpu_table.md the run's CPU minutes.
 
 | row | figure (tt / ss_cold / ff_hot) | status |
 |---|---|---|
-| density_tt, density | density error at most 0.0010 at tt and 0.0037 at any corner (adc_dc) | met |
-| agreement | model against transistors at most 0.0029 / 0.0028 / 0.0009 over both DC inputs (adc_dc) | met |
+| density_tt, density | density error at most 0.0004 at tt and 0.0034 at any corner (adc_dc) | met |
+| agreement | model against transistors at most 0.0020 / 0.0033 / 0.0034 over both DC inputs (adc_dc) | met |
 | no_slip, no_slip_mismatch | 0 slips at every corner and in 4 samples (adc_sine) | met |
-| lag margins | low 2.32 / 1.77 / 1.57 ns, high 1.25 / 2.03 / 2.17 ns (adc_sine) | met |
-| power | 2.23 mW at tt (adc_sine) | met |
-| centre_trimmed, mismatch | -0.31 / +1.17 / +1.46%, samples -0.87 to -0.14% (trim) | met |
-| startup | 6.43 / 14.51 / 13.07 ns (vco_start) | met |
-| vco_stability, stage_gain | 54.0 / 50.0 / 59.8 deg; stage gain 5.20 / 5.52 / 3.84 over codes 0, 31 and the searched one (vco_loop) | met |
-| input_gain | 253.8 / 220.2 / 230.6 MHz/V (adc_gain) | pending at ss_cold |
-| tuning_hd2, tuning_hd3 | -53.8 / -36.7 / -55.9 dBc; -60.9 / -70.0 / -65.8 dBc (tuning) | HD2 pending at ss_cold |
+| lag margins | low 2.20 / 1.83 / 1.44 ns, high 2.22 / 1.79 / 2.29 ns (adc_sine) | met |
+| power | 2.27 mW at tt (adc_sine) | met |
+| centre_trimmed, mismatch | +1.01 / -0.47 / +1.24%, samples -1.48 to +1.46% (trim) | met |
+| trim_corners | -1.24 to +1.45% at the ten crossings of supply and temperature (trim) | met |
+| startup | 6.47 / 15.46 / 13.10 ns (vco_start) | met |
+| vco_stability, stage_gain | 53.9 / 49.6 / 59.7 deg; stage gain 5.27 / 5.91 / 3.84 over codes 0, 31 and the searched one (vco_loop) | met |
+| input_gain | 257.4 / 240.7 / 230.8 MHz/V (adc_gain) | met |
+| tuning_hd2, tuning_hd3 | -49.1 / -35.2 / -54.4 dBc; -60.5 / -65.4 / -65.9 dBc (tuning) | HD2 pending at tt and ss_cold |
 | headroom, resistor_noise | 124.6 / 75.4 / 171.0 mV; 1.00 | met |
-| ring_headroom | -246.5 / -245.8 / -249.1 mV, the swing amplifier's tail (vco_headroom) | pending |
+| ring_headroom | -243.2 / -232.7 / -249.2 mV, the swing amplifier's tail (vco_headroom) | pending |
 | IFF match and phase | 0.0015% and 0.19 deg at 100 kHz, 2.12 deg at 1 MHz at worst (v2i_ac) | met |
 | pump_dc_error | at most 0.224 uA (cp_dc, fed by the V-to-I) | met |
-| no_slip_warm | 2 slips at tt with the die 20 K warmer than at calibration, the ring 4.7% slow and the lag up to 10.09 ns (adc_drift) | pending |
-| sndr, sndr_mismatch | peak 51.9 / 42.9 / 52.9 dB at 70 / 30 / 100 mV (model); samples 50.7, 55.9, 48.4 and 54.7 dB | pending |
-| model_slope, model lag margins | +1.6 / -7.8 / -5.5%; low 1.63 / 1.25 / 0.92 ns, high 1.40 / 1.90 / 2.14 ns (model) | met |
-| model_startup | 6 / 0 / 0 slips from the rails (model) | pending at tt |
+| no_slip_warm | 0 slips at tt with the die 20 K warmer than at calibration (adc_drift) | met |
+| sndr, sndr_mismatch | peak 50.0 / 43.1 / 52.2 dB at 70 / 30 / 100 mV (model); samples 49.5, 55.0, 48.4 and 51.4 dB | pending |
+| model_slope, model lag margins | +3.8 / +1.0 / -5.5%; low 1.39 / 1.72 / 1.03 ns, high 1.64 / 1.40 / 2.13 ns (model) | met |
+| model_startup | 0 / 0 / 0 slips from the rails (model) | met |
 | cal_bench, cal_reset | 0 failures, 0 unknown outputs (Icarus) | met |
 | cal slack, cal_route | setup 0.121 / 1.792 ns, hold 0.353 / 0.158 ns at slow / fast, 0 violations (OpenROAD) | met |
 
-input_gain, no_slip_warm, headroom, ring_headroom, resistor_noise, stage_gain, the IFF rows, pump_dc_error, the tuning, the lag margin and the model_* rows are rows of the project's own configuration, beside the specification's. The VCO core also passes its own configuration, signoff/vco.toml: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match and start-up on the extracted netlist, with the planted layout fault caught. The converter's configuration plants three more faults: the start kick's gate on EN instead of its complement, which the layout script draws as the schematic says and vco_start catches on the extracted core; the pump's IFN sink at half its diode's width, which moves the model's lock point out of the window; and a calibration search whose neighbour step compares a signed distance, which cal_bench catches.
+input_gain, no_slip_warm, headroom, ring_headroom, trim_corners, resistor_noise, stage_gain, the IFF rows, pump_dc_error, the tuning, the lag margin and the model_* rows are rows of the project's own configuration, beside the specification's. The VCO core also passes its own configuration, signoff/vco.toml: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match and start-up on the extracted netlist, with the planted layout fault caught. The converter's configuration plants three more faults: the start kick's gate on EN instead of its complement, which the layout script draws as the schematic says and vco_start catches on the extracted core; the pump's IFN sink at half its diode's width, which moves the model's lock point out of the window; and a calibration search whose neighbour step compares a signed distance, which cal_bench catches.
 
 ## Use
 

@@ -2,7 +2,7 @@
 
 wacringadc is a VCO-based second-order sigma-delta converter on SKY130 for a microcontroller's monitor channel. A three-stage differential ring VCO is the first integrator. A 2/3 divider, whose modulus is the output bit, and an XOR phase detector compare the VCO's phase with the 100 MHz clock, and a charge-pump integrator with a clocked comparator closes the loop. The bitstream density equals fVCO/fCLK - 2, so the input never sees the fed-back bits.
 
-Each figure below is tagged by where it comes from. Transistor figures are ngspice simulations with the kit's models and junction areas. The VCO core is drawn (layout/vco.py) and its figures come from its extracted netlist (capacitance only), while the other blocks are schematics with estimated wire loads. Model figures come from the loop model (wacringadc/model.py) with parameters from the same corner's block runs. Logic figures come from the calibration logic's Icarus testbench and from the stock OpenROAD flow. Unless a figure names another run, transistor, model and logic figures come from the sign-off run of commit 05f8a5f on a clean clone started by .ci/run.
+Each figure below is tagged by where it comes from. Transistor figures are ngspice simulations with the kit's models and junction areas. The VCO core is drawn (layout/vco.py) and its figures come from its extracted netlist (capacitance only), while the other blocks are schematics with estimated wire loads. Model figures come from the loop model (wacringadc/model.py) with parameters from the same corner's block runs. Logic figures come from the calibration logic's Icarus testbench and from the stock OpenROAD flow. Unless a figure names another run, transistor, model and logic figures come from the sign-off run of commit e29e1c8 on a clean clone started by .ci/run.
 
 ## The design
 
@@ -44,35 +44,36 @@ The converter finds its trim code at zero input before it converts. In simulatio
 
 ## Results
 
-From the sign-off run of commit 05f8a5f on a clean clone (schematic blocks around the extracted VCO core). Rows marked pending stand in signoff/pending with their reasons. The tuning curve and the phase lag in conversion, from the same run, are drawn below (`python3 -m wacringadc.plots` on the run's spec folder generates both PNGs).
+From the sign-off run of commit e29e1c8 on a clean clone (schematic blocks around the extracted VCO core). Rows marked pending stand in signoff/pending with their reasons. The tuning curve and the phase lag in conversion, from the same run, are drawn below (`python3 -m wacringadc.plots` on the run's spec folder generates both PNGs).
 
 | row | figure (tt / ss_cold / ff_hot) | status |
 |---|---|---|
-| density_tt, density | density error 0.0007, 0.0010 at -50, +50 mV (tt); at most 0.0037 at any corner (adc_dc) | met |
-| agreement | model against transistors at -50, +50 mV: 0.0015, 0.0029 / 0.0026, 0.0028 / 0.0002, 0.0009 (adc_dc with the model at the same input) | met |
+| density_tt, density | density error 0.0004, 0.00004 at -50, +50 mV (tt); at most 0.0034 at any corner (adc_dc) | met |
+| agreement | model against transistors at -50, +50 mV: 0.0012, 0.0020 / 0.0033, 0.0009 / 0.0034, 0.0005 (adc_dc with the model at the same input) | met |
 | no_slip, no_slip_mismatch | 0 slips at every corner and in 4 samples (adc_sine) | met |
-| lag margins | low 2.32 / 1.77 / 1.57 ns, high 1.25 / 2.03 / 2.17 ns (adc_sine) | met |
-| power | 2.23 mW at tt (adc_sine; 1.78 mW at ss_cold, 2.72 mW at ff_hot) | met |
-| centre_trimmed, mismatch | -0.31 / +1.17 / +1.46%, samples -0.87 to -0.14% (trim) | met |
-| startup | 6.43 / 14.51 / 13.07 ns (vco_start) | met |
-| vco_stability, stage_gain | 54.0 / 50.0 / 59.8 deg; stage gain 5.20 / 5.52 / 3.84, the least of the searched code and codes 0 and 31 (vco_loop) | met |
-| input_gain | 253.8 / 220.2 / 230.6 MHz/V (adc_gain) | pending at ss_cold |
-| tuning_hd2 | -53.8 / -36.7 / -55.9 dBc (tuning) | pending at ss_cold |
-| tuning_hd3 | -60.9 / -70.0 / -65.8 dBc (tuning) | met |
+| lag margins | low 2.20 / 1.83 / 1.44 ns, high 2.22 / 1.79 / 2.29 ns (adc_sine) | met |
+| power | 2.27 mW at tt (adc_sine; 1.84 mW at ss_cold, 2.74 mW at ff_hot) | met |
+| centre_trimmed, mismatch | +1.01 / -0.47 / +1.24%, samples -1.48 to +1.46% (trim) | met |
+| trim_corners | within -1.24 to +1.45% at the ten crossings (trim) | met |
+| startup | 6.47 / 15.46 / 13.10 ns (vco_start) | met |
+| vco_stability, stage_gain | 53.9 / 49.6 / 59.7 deg; stage gain 5.27 / 5.91 / 3.84, the least of the searched code and codes 0 and 31 (vco_loop) | met |
+| input_gain | 257.4 / 240.7 / 230.8 MHz/V (adc_gain) | met |
+| tuning_hd2 | -49.1 / -35.2 / -54.4 dBc (tuning) | pending at tt and ss_cold |
+| tuning_hd3 | -60.5 / -65.4 / -65.9 dBc (tuning) | met |
 | headroom, resistor_noise | 124.6 / 75.4 / 171.0 mV; 1.00 | met |
-| ring_headroom | -246.5 / -245.8 / -249.1 mV, the swing amplifier's tail (vco_headroom, VCO schematic) | pending |
+| ring_headroom | -243.2 / -232.7 / -249.2 mV, the swing amplifier's tail (vco_headroom, VCO schematic) | pending |
 | iff_match_100k, iff_phase_100k, iff_phase_1m | 0.0012 / 0.0015 / 0.0009%; 0.18 / 0.19 / 0.16 deg; 1.94 / 2.12 / 1.75 deg (v2i_ac) | met |
 | pump_dc_error | +0.066 / +0.224 / -0.079 uA (cp_dc, fed by the V-to-I) | met |
-| no_slip_warm | 2 slips at tt with the die 20 K warmer than at calibration, the ring 4.7% slow and the lag up to 10.09 ns (adc_drift) | pending |
-| sndr (model) | peak 51.9 / 42.9 / 52.9 dB at 70 / 30 / 100 mV | pending |
-| sndr_mismatch (model) | 50.7, 55.9, 48.4 and 54.7 dB | pending |
-| model_slope (model) | +1.6 / -7.8 / -5.5% from 250 MHz/V | met |
-| model lag margins (model) | low 1.63 / 1.25 / 0.92 ns, high 1.40 / 1.90 / 2.14 ns | met |
-| model_startup (model) | 6 / 0 / 0 slips after cycle 30, VINT from either rail | pending at tt |
+| no_slip_warm | 0 slips at tt with the die 20 K warmer than at calibration, VCO ratio 2.536 against 2.535 at 27 C (adc_drift) | met |
+| sndr (model) | peak 50.0 / 43.1 / 52.2 dB at 70 / 30 / 100 mV | pending |
+| sndr_mismatch (model) | 49.5, 55.0, 48.4 and 51.4 dB | pending |
+| model_slope (model) | +3.8 / +1.0 / -5.5% from 250 MHz/V | met |
+| model lag margins (model) | low 1.39 / 1.72 / 1.03 ns, high 1.64 / 1.40 / 2.13 ns | met |
+| model_startup (model) | 0 / 0 / 0 slips after cycle 30, VINT from either rail | met |
 | cal_bench, cal_reset (logic) | 0 failures, 0 unknown outputs (cal_bench on the curves of make curves with the present swing reference) | met |
 | cal slack and route (logic) | setup 0.121 / 1.792 ns and hold 0.353 / 0.158 ns at the slow / fast library, 0 routing and antenna violations (cal_flow) | met |
 
-The start-up at ss_cold and ff_hot has grown since the sign-off run of c2c40db (6.19 and 9.12 ns): the ring's first two periods there are more than 5% from its final period (3.63 and 4.33 ns against 3.94 ns at ss_cold), and from the third on it is within 5%. The row keeps 5.5 ns of its 20.
+The start-up row keeps 4.5 ns of its 20 at ss_cold, where the ring's first periods are the slowest to come within 5% of its final period.
 
 Untrimmed, the ring runs at 221.3, 227.7 and 268.7 MHz at code 16 at tt, ss_cold and ff_hot (trim and the decks' search). The trim bench's search picks codes 20, 19 and 14, where the local step is 3.12, 2.94 and 3.02%, and the DAC spans 110.9 to 331.6, 91.0 to 331.0 and 155.5 to 380.9 MHz from code 0 to 31 (trim). The span is timed over the ring's first periods, two from the first rise after 16 ns. At ss_cold CKV drops edges at the top codes: 100 to 200 ns after EN, with a clock-buffer input and 20 fF more than the top level's 8 fF on CKV, code 31 reads 253.9 MHz on CKV against 336.1 MHz on the ring, while code 29 and below follow within 0.1% (a run outside CI). The search never goes above code 24 there. The converter decks' own search picks the same codes.
 
@@ -86,22 +87,22 @@ In the judged window at tt the lag stays between 2.92 and 8.75 ns, inside the ph
 
 ## Model
 
-The model steps the loop once per clock period: the VCO's phase through the cubic fit of its tuning points, the 2/3 divider and its modulus flop, the detector's lag, the pumps' current into VINT in each switch state, IFF and the quantizer. Its parameters come from the corner's own block runs in the model bench (benches/model.py, wacringadc/blocks.py): seven tuning points at the code that the decks' own search finds, each settled 150 ns and timed over 16 periods, the pump table at VREF and VREF +/- 0.3 V with IFF's gain and the integrator's capacitance, the quantizer's offset from a slow ramp of VINT through VREF, and two noise estimates from .noise. The input path's noise is the bias block, V-to-I and summing node referred to the input. The ring's own noise is the crossing jitter of stage 1's output, from the .noise of its own devices at bias points inside the transition and of the sources that move the swing through VBP, summed from their per-device contributions (doc/error_budget.md has the split). Both are estimates, since ngspice has no periodic noise analysis, and the noise is drawn from a fixed seed. The bench took 4.2, 4.8 and 5.0 CPU minutes at tt, ss_cold and ff_hot in that run.
+The model steps the loop once per clock period: the VCO's phase through the cubic fit of its tuning points, the 2/3 divider and its modulus flop, the detector's lag, the pumps' current into VINT in each switch state, IFF and the quantizer. Its parameters come from the corner's own block runs in the model bench (benches/model.py, wacringadc/blocks.py): seven tuning points at the code that the decks' own search finds, each settled 150 ns and timed over 16 periods, the pump table at VREF and VREF +/- 0.3 V with IFF's gain and the integrator's capacitance, the quantizer's offset from a slow ramp of VINT through VREF, and two noise estimates from .noise. The input path's noise is the bias block, V-to-I and summing node referred to the input. The ring's own noise is the crossing jitter of stage 1's output, from the .noise of its own devices at bias points inside the transition and of the sources that move the swing through VBP, summed from their per-device contributions (doc/error_budget.md has the split). Both are estimates, since ngspice has no periodic noise analysis, and the noise is drawn from a fixed seed. The bench took 8.2, 8.9 and 8.4 CPU minutes at tt, ss_cold and ff_hot in that run.
 
 | figure (model) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code, centre at zero input | 19, 249.56 MHz | 16, 254.44 MHz | 14, 253.77 MHz |
-| KV, slope of the fit | 253.9 MHz/V | 230.4 MHz/V | 236.2 MHz/V |
-| HD2, HD3 of the fit at 100 mV | -53.8, -61.1 dBc | -36.6, -69.7 dBc | -56.0, -66.6 dBc |
+| code, centre at zero input | 20, 253.39 MHz | 19, 251.51 MHz | 14, 253.62 MHz |
+| KV, slope of the fit | 259.4 MHz/V | 252.5 MHz/V | 236.3 MHz/V |
+| HD2, HD3 of the fit at 100 mV | -49.2, -60.8 dBc | -35.2, -67.5 dBc | -54.4, -65.9 dBc |
 | IFF gain, integrator capacitance | 59.5 uA/V, 2.35 pF | 55.8 uA/V, 2.60 pF | 65.0 uA/V, 2.10 pF |
 | CP1 charge to discharge, lock lag e0 | 1.144, 5.34 ns | 1.183, 5.42 ns | 1.111, 5.26 ns |
 | quantizer offset | -0.42 mV | -0.36 mV | -0.31 mV |
-| ring L(1 MHz), estimate from .noise | -92.4 dBc/Hz | -91.0 dBc/Hz | -91.7 dBc/Hz |
+| ring L(1 MHz), estimate from .noise | -92.5 dBc/Hz | -92.1 dBc/Hz | -91.7 dBc/Hz |
 | input path noise, 0.1 to 100 kHz | 44.9 uV rms | 41.5 uV rms | 45.8 uV rms |
-| peak SNDR over 100 kHz (amplitude) | 51.9 dB (70 mV) | 42.9 dB (30 mV) | 52.9 dB (100 mV) |
-| SNDR at 100 mV | 51.4 dB | 36.6 dB | 52.9 dB |
+| peak SNDR over 100 kHz (amplitude) | 50.0 dB (70 mV) | 43.1 dB (30 mV) | 52.2 dB (100 mV) |
+| SNDR at 100 mV | 48.2 dB | 35.2 dB | 52.2 dB |
 
-doc/error_budget.md splits the SNDR into its sources and the window into its terms. The row misses at every corner. The tuning curve's second harmonic, largest at ss_cold, and the ring's own noise are the largest terms. On four fixed-seed mismatch samples at tt, each block run with its own draw, the peak reads 50.7, 55.9, 48.4, 54.7 dB (sndr_mismatch).
+doc/error_budget.md splits the SNDR into its sources and the window into its terms. The row misses at every corner. The tuning curve's second harmonic, largest at ss_cold, and the ring's own noise are the largest terms. On four fixed-seed mismatch samples at tt, each block run with its own draw, the peak reads 49.5, 55.0, 48.4, 51.4 dB (sndr_mismatch).
 
 ![SNDR against amplitude and the spectrum at the peak, model at tt](sndr.png)
 
@@ -136,16 +137,16 @@ The testbench (tb/wacringadc_cal_tb.sv, run by tb/cal_bench.py) drives a behavio
 
 | block | area (um2) | source |
 |---|---|---|
-| VCO core | 86,472 | extracted layout |
+| VCO core | 89,708 | extracted layout |
 | V-to-I | about 56,000 | estimate, twice the gate area plus the resistors |
 | charge pump | about 5,500 | estimate, with 2,028 um2 of MIM |
 | bias, quantizer, divider | about 4,500 | estimate |
 | calibration logic | 26,160 | routed die (cal_flow) |
-| total | about 179,000 | |
+| total | about 182,000 | |
 
 ## VCO core
 
-The drawn core measures 86,472 um2 (doc/vco_layout.png, made by `layout/vco.py vco --png`). signoff/vco.toml finds no DRC error in the kit's KLayout deck or in Magic's rules, LVS matches (494 devices and 12 ports), and the extraction adds 4203 fF of wiring (sign-off run of 05f8a5f). The DAC's fixed parts and the summing master are wide devices, so the extraction holds 729 devices and 2133 capacitors against 1409 and 3105 when every unit was drawn. In the sign-off run of c2c40db, before that change, the extracted ring ran 4.6% slower than the schematic at code 16 at tt, the ring outputs' wiring (31 to 35 fF each) being the difference.
+The drawn core measures 89,708 um2 (doc/vco_layout.png, made by `layout/vco.py vco --png`). signoff/vco.toml finds no DRC error in the kit's KLayout deck or in Magic's rules, LVS matches (497 devices and 12 ports), and the extraction adds 4286 fF of wiring (sign-off run of e29e1c8). The DAC's fixed parts and the summing master are wide devices, so the extraction holds 733 devices and 2163 capacitors against 1409 and 3105 when every unit was drawn. The swing reference's stack and follower sit in the bottom row beside the other current sources, and its PMOS source beside the amplifier's tail reference. In the sign-off run of c2c40db, before that change, the extracted ring ran 4.6% slower than the schematic at code 16 at tt, the ring outputs' wiring (31 to 35 fF each) being the difference.
 
 ![VCO core layout](vco_layout.png)
 
@@ -155,8 +156,8 @@ doc/crossings.md has each block's shortest bench at the crossings of supply, tem
 
 ## Simulation time
 
-doc/cpu_table.md lists every bench's runs and CPU minutes in the sign-off run of 05f8a5f, read from the runs' own logs by scripts/cpu_table.py. That whole CI run on a clean clone took 54 min 3 s of wall time and 240 CPU minutes on this eight-core machine, but a second CI run that had been stopped too late ran beside it for its first 27 minutes, so twice as many simulations shared the cores. The run before it, of b0d7718 (the same circuits, without the two bench fixes that followed), had the machine to itself apart from two simulations in its first ten minutes and took 35 min 36 s and 202 CPU minutes. The target for the single-ended converter is 45 minutes, and the plan allows 60 with the pair.
+doc/cpu_table.md lists every bench's runs and CPU minutes in the sign-off run of e29e1c8, read from the runs' own logs by scripts/cpu_table.py. That whole CI run on a clean clone took 79 min 28 s of wall time and 430 CPU minutes on this eight-core machine, with nothing else running. The target for the single-ended converter is 45 minutes, and the plan allows 60 with the pair, so the run is over both (pending, ci_time). Most of the growth is the machine: the tuning bench of the circuits before the swing reference changed took 10.6 CPU minutes alone on the same day against 5.5 in the sign-off run of 05f8a5f, and cal_flow, whose logic did not change, took 9.7 CPU minutes against 6.6. The trim search's longer trials, which the slow corners need, add about 30% to each trim run.
 
-The converter runs are most of it. With eight running at once, an adc_sine run (the search on the VCO alone, then 2.54 us of the converter) took 6.8 CPU minutes on average and 7.3 at most in the run of b0d7718, and an adc_dc run, which adds the tuning points and the pump table for the agreement row's model (about 3.9 minutes), 9.5 and 10.1. In the shared run of 05f8a5f the same runs took 8.2 and 9.9, and 14.1 and 14.3. The CI before this cut took 110 minutes and 659 CPU minutes. Three levers were taken: the DAC's fixed parts and the summing master drawn as wide devices (729 devices and 2133 capacitors in the extraction, against 1409 and 3105), the trim search on the VCO alone ahead of the converter deck, and the model's density at the DC inputs taken in the adc_dc run from the block runs it needs, so the agreement bench went. Two others were timed and left out. Bypassing idle devices cut 28% of a transient but ran the ring 0.64% fast over a whole record, and a 100 ps step cut 24% but slowed the ring by 0.26% (doc/failures.md). On 102 ns of the converter deck at tt, timed on one thread beside other runs (a scratch run on the extracted netlist of abff6ea), the extracted core with the wide devices took 50 s, 14 s of it parsing and 36 s the transient, where the plan's timing gave 85 s with every unit drawn.
+The converter runs are most of it. An adc_sine run (the search on the VCO alone, then 2.54 us of the converter) took 14.3 CPU minutes on average and 14.8 at most, and an adc_dc run, which adds the tuning points and the pump table for the agreement row's model, 20.9 and 21.0. Three levers were taken in earlier cuts: the DAC's fixed parts and the summing master drawn as wide devices, the trim search on the VCO alone ahead of the converter deck, and the model's density at the DC inputs taken in the adc_dc run from the block runs it needs. Two others were timed and left out. Bypassing idle devices cut 28% of a transient but ran the ring 0.64% fast over a whole record, and a 100 ps step cut 24% but slowed the ring by 0.26% (doc/failures.md).
 
-The model bench takes 4.4 to 4.6 CPU minutes at the corners and 4.7 to 5.2 on the mismatch samples (run of b0d7718), most of it the trim search and the seven tuning runs, and its fault three runs of about 4.3 minutes. cal_bench takes well under a minute and cal_flow 6.4 to 6.6 CPU minutes.
+The model bench took 7.9 to 8.9 CPU minutes at the corners and on the mismatch samples, most of it the trim search and the seven tuning runs, and its fault three runs of 10.4 minutes on average. cal_bench takes well under a minute and cal_flow 9.7 CPU minutes.
