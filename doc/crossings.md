@@ -14,7 +14,7 @@ CI judges the converter at tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacit
 
 ## VCO
 
-The VCO's three benches were run again at these crossings on the circuits and layout with the swing reference of an NMOS's VGS and a resistor ratio (vco_start, trim and vco_loop, extracted VCO, uncommitted work tree on b9dc3b1 with R_b at 24.8 um). The loop columns give the least over the searched code and codes 0 and 31.
+The VCO's three benches were run again at these crossings on the circuits and layout with the swing reference of an NMOS's VGS and a resistor ratio (vco_start, trim and vco_loop, extracted VCO, run on the work tree that was then committed as 0748cff). The loop columns give the least over the searched code and codes 0 and 31.
 
 | corner | code 16 (MHz) | start-up (ns) | trim code | trimmed error | local step | code 0 to 31 (MHz) | loop gain (dB) | phase margin | stage gain |
 |---|---|---|---|---|---|---|---|---|---|
